@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# Makefile    build and sign-off of the sigmoid neuron
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV     = build/venv
+AWAGM    = $(VENV)/bin/awagm
+DESIGN   = design/sigmoid_neuron.toml
+SOURCES  = $(wildcard awagm/*.py awagm/layout/*.py) pyproject.toml
+
+.PHONY: design install netlist layout views test clean
+
+design: netlist layout
+
+# package in a venv that sees the system's klayout and numpy
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+netlist: install
+	$(AWAGM) --design $(DESIGN) netlist
+
+layout: install
+	$(AWAGM) --design $(DESIGN) layout
+
+# committed copies of the small views
+views: design
+	cp build/netlist/sigmoid_stage.spice cells/sigmoid_stage/sigmoid_stage.spice
+
+test: design
+	$(VENV)/bin/python -m pytest -q tests
+	signoff run signoff/sigmoid_neuron.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# cli.py    awagm command line
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from awagm import design, kit, netlist
+from awagm.layout import stage as stage_layout
+
+DESIGN = "design/sigmoid_neuron.toml"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="awagm", description="gm/ID sizing of the sigmoid neuron")
+    parser.add_argument("--design", default=DESIGN, help="sizing input (TOML)")
+    parser.add_argument("--build", default="build", help="build folder")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("netlist", help="write the schematic netlists")
+    commands.add_parser("layout", help="draw the layouts")
+    arguments = parser.parse_args(argv)
+
+    try:
+        stage = design.load_stage(arguments.design)
+
+        # schematic
+        if arguments.command == "netlist":
+            path = netlist.write(stage, arguments.design, f"{arguments.build}/netlist")
+            print(f"awagm netlist: wrote {path}")
+
+        # layout
+        elif arguments.command == "layout":
+            path = stage_layout.write(stage, f"{arguments.build}/gds", f"{arguments.build}/layout")
+            print(f"awagm layout: wrote {path}")
+    except (design.DesignError, kit.KitError, stage_layout.LayoutError) as error:
+        print(f"awagm {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
