@@ -29,6 +29,7 @@ layout: install
 # committed copies of the small views
 views: design
 	cp build/netlist/sigmoid_stage.spice cells/sigmoid_stage/sigmoid_stage.spice
+	cp build/benches/sigmoid_stage_dc.sp benches/sigmoid_stage_dc.sp
 
 test: design
 	$(VENV)/bin/python -m pytest -q tests

@@ -16,7 +16,7 @@ def main(argv=None):
     parser.add_argument("--design", default=DESIGN, help="sizing input (TOML)")
     parser.add_argument("--build", default="build", help="build folder")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("netlist", help="write the schematic netlists")
+    commands.add_parser("netlist", help="write the schematic netlists and benches")
     commands.add_parser("layout", help="draw the layouts")
     arguments = parser.parse_args(argv)
 
@@ -26,6 +26,8 @@ def main(argv=None):
         # schematic
         if arguments.command == "netlist":
             path = netlist.write(stage, arguments.design, f"{arguments.build}/netlist")
+            print(f"awagm netlist: wrote {path}")
+            path = netlist.write_benches(stage, arguments.design, f"{arguments.build}/benches")
             print(f"awagm netlist: wrote {path}")
 
         # layout
