@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * second_review_bandwidth.sp    two stages, ac from V_B at the peak
 * ----------------------------------------------------------------------------
-* ngspice expands no environment variable, so the kit's path is written out.
+* The kit path is written out, because a .lib line takes no environment variable.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/sigmoid_stage.spice
 
