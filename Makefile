@@ -28,7 +28,9 @@ layout: install
 
 # committed copies of the small views
 views: design
+	mkdir -p cells/sigmoid_stage cells/primitive_samples
 	cp build/netlist/sigmoid_stage.spice cells/sigmoid_stage/sigmoid_stage.spice
+	cp build/netlist/primitive_samples.spice cells/primitive_samples/primitive_samples.spice
 	cp build/benches/sigmoid_stage_dc.sp benches/sigmoid_stage_dc.sp
 
 test: design

@@ -6,6 +6,8 @@ import argparse
 import sys
 
 from awagm import design, kit, netlist
+from awagm.layout import placement
+from awagm.layout import samples as samples_layout
 from awagm.layout import stage as stage_layout
 
 DESIGN = "design/sigmoid_neuron.toml"
@@ -25,8 +27,8 @@ def main(argv=None):
 
         # schematic
         if arguments.command == "netlist":
-            path = netlist.write(stage, arguments.design, f"{arguments.build}/netlist")
-            print(f"awagm netlist: wrote {path}")
+            for path in netlist.write(stage, arguments.design, f"{arguments.build}/netlist"):
+                print(f"awagm netlist: wrote {path}")
             path = netlist.write_benches(stage, arguments.design, f"{arguments.build}/benches")
             print(f"awagm netlist: wrote {path}")
 
@@ -34,7 +36,9 @@ def main(argv=None):
         elif arguments.command == "layout":
             path = stage_layout.write(stage, f"{arguments.build}/gds", f"{arguments.build}/layout")
             print(f"awagm layout: wrote {path}")
-    except (design.DesignError, kit.KitError, stage_layout.LayoutError) as error:
+            path = samples_layout.write(f"{arguments.build}/gds")
+            print(f"awagm layout: wrote {path}")
+    except (design.DesignError, kit.KitError, placement.LayoutError) as error:
         print(f"awagm {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

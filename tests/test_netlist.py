@@ -45,6 +45,15 @@ def test_no_finger_count_or_multiplier(good_stage):
 
 
 def test_write_goes_under_the_given_folder(good_stage, tmp_path):
-    path = netlist.write(good_stage, "case", tmp_path / "netlist")
-    assert path == tmp_path / "netlist" / "sigmoid_stage.spice"
-    assert path.read_text() == netlist.stage_netlist(good_stage, "case")
+    stage_path, samples_path = netlist.write(good_stage, "case", tmp_path / "netlist")
+    assert stage_path == tmp_path / "netlist" / "sigmoid_stage.spice"
+    assert stage_path.read_text() == netlist.stage_netlist(good_stage, "case")
+    assert samples_path == tmp_path / "netlist" / "primitive_samples.spice"
+
+
+def test_samples_cover_every_flavour_with_their_own_nets():
+    text = netlist.samples_netlist()
+    for model in ("nfet_01v8 ", "nfet_01v8_lvt", "pfet_01v8 ", "pfet_01v8_lvt"):
+        assert f"sky130_fd_pr__{model}" in text
+    assert ".subckt primitive_samples VDD VSS N1_D N1_G N1_S" in text
+    assert "XP2_4" not in text and "Xp2_4          P2_D P2_G P2_S VDD" in text

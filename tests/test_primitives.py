@@ -124,3 +124,11 @@ def test_tap_strip_is_contacted_along_its_length():
 def test_spread_fits_as_many_cuts_as_the_rule_allows():
     assert len(p.spread(0.0, 0.51, 0.17, 0.17)) == 2
     assert len(p.spread(0.0, 0.50, 0.17, 0.17)) == 1
+
+
+def test_spread_keeps_the_rule_pitch_where_centres_fall_between_grid_points():
+    # a start of 0.0025 puts every unsnapped centre half-way between grid points
+    for start in (0.0, 0.0025, 0.0075, 4.0725):
+        centres = p.spread(start, start + 3.0, r.LICON_SIZE, r.LICON_SPACE)
+        steps = {round(b - a, 6) for a, b in zip(centres, centres[1:])}
+        assert steps == {round(r.LICON_SIZE + r.LICON_SPACE, 6)}, (start, steps)

@@ -77,8 +77,12 @@ def spread(start, stop, size, space):
     """Centres of as many cuts of a size and spacing as fit in [start, stop], centred."""
     count = max(1, int(math.floor((stop - start + space) / (size + space) + 1e-9)))
     total = count * size + (count - 1) * space
-    first = start + (stop - start - total) / 2 + size / 2
-    return [snap(first + index * (size + space)) for index in range(count)]
+
+    # Snap the first centre only and step on the grid, because snapping each
+    # centre alone can pull two neighbours a grid step closer than the rule.
+    first = snap(start + (stop - start - total) / 2 + size / 2)
+    pitch = snap(size + space)
+    return [snap(first + index * pitch) for index in range(count)]
 
 
 # ----------------------------------------------------------------------------

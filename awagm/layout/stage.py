@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from awagm import kit as kits
+from awagm.layout import placement
 from awagm.layout import primitives as p
 from awagm.layout import rules as r
 from awagm.layout.rules import snap
@@ -21,42 +22,13 @@ PMOS_ROW      = ("load", "load_ref", "mirror")
 CHANNEL_NETS  = ("IBIAS", "VIN", "VREF", "TAIL", "X1", "X2", "VOUT")
 PINS          = ("VIN", "VREF", "IBIAS", "VOUT")
 
-DEVICE_GAP    = 1.20
 TRACK_HEIGHT  = 0.32
 TRACK_PITCH   = 0.50
 STUB_PITCH    = 0.50
-RAIL_GAP      = 0.30
 CHANNEL_GAP   = 0.40
 EDGE          = 0.40
-NWELL_MARGIN  = 0.30
 
-
-class LayoutError(Exception):
-    pass
-
-
-def _draw_devices(drawing, stage, names, kit):
-    drawn = {}
-    for name in names:
-        device = stage.device(name)
-        cell = drawing.layout.create_cell(f"sigmoid_stage_{name}")
-        drawn[name] = (cell, p.mos(p.Drawing(drawing.layout, cell), name, device.flavour, device.width,
-                                   device.length, device.fingers, kit.is_pmos(device.flavour),
-                                   kit.is_lvt(device.flavour)))
-    return drawn
-
-
-def _place_row(drawing, drawn, mirror, y):
-    placed = {}
-    cursor = 0.0
-    for name, (cell, local) in drawn.items():
-        outline = local.outline.mirrored() if mirror else local.outline
-        dx = snap(cursor - outline.x0)
-        transform = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(dx, y))
-        drawing.cell.insert(db.DCellInstArray(cell.cell_index(), transform))
-        placed[name] = local.moved(dx, y, mirror)
-        cursor = snap(cursor + outline.width + DEVICE_GAP)
-    return placed
+LayoutError = placement.LayoutError
 
 
 def _stub_positions(terminals):
@@ -97,9 +69,9 @@ def build(stage, kit=None):
     drawing = p.Drawing(layout, top)
 
     # NMOS row with its gate bars up
-    nmos = _place_row(drawing, _draw_devices(drawing, stage, NMOS_ROW, kit), mirror=False, y=0.0)
+    drawn = placement.draw_devices(drawing, [stage.device(name) for name in NMOS_ROW], kit, "sigmoid_stage")
+    nmos = placement.place_row(drawing, drawn, mirror=False, y=0.0)
     nmos_top = max(device.outline.y1 for device in nmos.values())
-    nmos_bottom = min(device.outline.y0 for device in nmos.values())
 
     # channel tracks above it
     tracks = {}
@@ -110,42 +82,21 @@ def build(stage, kit=None):
     channel_top = snap(y - TRACK_PITCH + TRACK_HEIGHT + CHANNEL_GAP)
 
     # PMOS row mirrored, gate bars down toward the channel
-    drawn = _draw_devices(drawing, stage, PMOS_ROW, kit)
-    lowest = min(-local.outline.y1 for cell, local in drawn.values())
-    pmos = _place_row(drawing, drawn, mirror=True, y=snap(channel_top - lowest))
-    pmos_top = max(device.outline.y1 for device in pmos.values())
+    drawn = placement.draw_devices(drawing, [stage.device(name) for name in PMOS_ROW], kit, "sigmoid_stage")
+    pmos = placement.place_row(drawing, drawn, mirror=True, y=snap(channel_top - placement.lowest_mirrored(drawn)))
     devices = {**nmos, **pmos}
 
     # cell extent
     x0 = snap(min(device.outline.x0 for device in devices.values()) - EDGE)
     x1 = snap(max(device.outline.x1 for device in devices.values()) + EDGE)
 
-    # supply rails over tap strips
-    rail_height = snap(r.LICON_SIZE + 2 * r.LICON_TAP_END)
-    vss_y = snap(nmos_bottom - RAIL_GAP - r.IMPLANT_ENCLOSE - rail_height / 2)
-    vdd_y = snap(pmos_top + RAIL_GAP + r.IMPLANT_ENCLOSE + rail_height / 2)
-    vss = p.tap_strip(drawing, x0, x1, vss_y, "p")
-    vdd = p.tap_strip(drawing, x0, x1, vdd_y, "n")
-
-    # n-well over the PMOS row and its tap strip
-    pdiff = [device.diffusion for device in pmos.values()]
-    well_bottom = snap(min(device.outline.y0 for device in pmos.values()) - NWELL_MARGIN)
-    well = p.Box(snap(x0 - NWELL_MARGIN), well_bottom, snap(x1 + NWELL_MARGIN),
-                 snap(vdd_y + rail_height / 2 + r.NWELL_ENCLOSE_NTAP + 0.1))
-    for diffusion in pdiff:
-        if diffusion.y0 - well.y0 < r.NWELL_ENCLOSE_PDIFF:
-            raise LayoutError("the n-well does not enclose a PMOS diffusion")
-    drawing.rect(r.NWELL, well)
-
-    # supply straps
+    # supply rails, taps and n-well
+    vss, vdd, well = placement.supplies(drawing, nmos, pmos, x0, x1)
     for name, device in devices.items():
         for terminal in ("S", "D"):
             net = _net(stage, name, terminal)
-            bus = device.terminals[terminal]
-            if net == "VSS":
-                drawing.rect(r.MET1, p.Box(bus.x0, vss.y1 - 0.05, bus.x1, bus.y0 + 0.05))
-            elif net == "VDD":
-                drawing.rect(r.MET1, p.Box(bus.x0, bus.y1 - 0.05, bus.x1, vdd.y0 + 0.05))
+            if net in ("VSS", "VDD"):
+                placement.strap(drawing, device.terminals[terminal], vss if net == "VSS" else vdd)
 
     # channel stubs
     terminals = {}
@@ -186,7 +137,7 @@ def build(stage, kit=None):
     p.pin(drawing, "VSS", p.Box(vss.x0, vss.y0, snap(vss.x0 + 1.0), vss.y1))
     p.pin(drawing, "VDD", p.Box(vdd.x0, vdd.y0, snap(vdd.x0 + 1.0), vdd.y1))
 
-    placement = {
+    record = {
         "cell": "sigmoid_stage",
         "devices": [
             {"name": name, "flavour": stage.device(name).flavour, "fingers": device.fingers,
@@ -197,7 +148,7 @@ def build(stage, kit=None):
         ],
         "extent_um": [x0, snap(vss.y0 - 0.2), x1, snap(well.y1)],
     }
-    return layout, placement
+    return layout, record
 
 
 def _net(stage, name, terminal):
@@ -206,11 +157,11 @@ def _net(stage, name, terminal):
 
 
 def write(stage, gds_folder, layout_folder, kit=None):
-    layout, placement = build(stage, kit)
+    layout, record = build(stage, kit)
     gds_folder, layout_folder = Path(gds_folder), Path(layout_folder)
     gds_folder.mkdir(parents=True, exist_ok=True)
     layout_folder.mkdir(parents=True, exist_ok=True)
     gds = gds_folder / "sigmoid_stage.gds"
     layout.write(str(gds))
-    (layout_folder / "sigmoid_stage_placement.json").write_text(json.dumps(placement, indent=2) + "\n")
+    (layout_folder / "sigmoid_stage_placement.json").write_text(json.dumps(record, indent=2) + "\n")
     return gds
