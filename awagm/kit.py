@@ -79,7 +79,10 @@ class Kit:
 
 def load(name=None, root=None):
     name = name or os.environ.get("PDK", "sky130A")
-    root = Path(root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; set it to the folder that holds the kit")
+    root = Path(root)
 
     # kit name
     if name not in SUPPORTED:

@@ -107,11 +107,11 @@ are lvt for that reason.
 ===================
 
 The figures of this section were made by the run below, from the repository
-root, with ngspice-45 on one thread. It takes about 4 minutes.
+root with PDK_ROOT set, with ngspice-45 on one thread. It takes about 4 minutes.
 
 .. code-block:: sh
 
-   PDK_ROOT=/opt/pdk ngspice -b doc/runs/stage_first_cut.sp
+   ngspice -b doc/runs/stage_first_cut.sp
 
 For each corner the deck builds the stage with ``circbyline`` on
 ``.lib sky130.lib.spice CORNER`` from ``$PDK_ROOT/sky130A/libs.tech/combined``.
@@ -181,12 +181,14 @@ VREF2 can rise if extraction or the R_AB study needs more margin.
 It comes out below N × 1 µA at every corner. The tool predicts It with the
 tail at its own VDS.
 
-The netlist must bin by finger width and write the tail as one instance a
-finger. Without ``wnflag = 1``, ngspice took the bin of a four-finger tail
-from its total width, and a trial cut It by a third. With one four-finger
-instance, the kit's corner shift of threshold, computed from the total width,
-moved It by −13 % at sf and +14 % at fs in a trial against single-finger
-instances.
+The run ``doc/runs/finger_binning.sh`` compares one instance of four fingers
+with four instances of one finger, each at 0.3 V on the bias diode's gate.
+Without ``wnflag = 1``, ngspice takes the bin of the four-finger instance
+from its total width, and its current is 0.64 times that of the four
+instances at tt. With ``wnflag = 1`` the kit still computes its corner shift
+of threshold from the total width, and the ratio is 0.87 at sf and 1.14 at
+fs. ``awagm netlist`` therefore writes every device as one instance a
+finger.
 
 The pair's 1σ offset is 0.86 mV with the kit's nfet_01v8_lvt Avt of
 5.46 mV·µm, within the 2 mV budget. The pfet_01v8_lvt Avt is 10.9 mV·µm, so

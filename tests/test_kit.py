@@ -32,3 +32,9 @@ def test_flavour_kinds():
     loaded = kit.load("sky130A")
     assert loaded.is_pmos("pfet_01v8") and not loaded.is_pmos("nfet_01v8_lvt")
     assert loaded.is_lvt("nfet_01v8_lvt") and not loaded.is_lvt("pfet_01v8")
+
+
+def test_unset_kit_root_is_refused(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.load("sky130A")

@@ -2,8 +2,7 @@
 * ----------------------------------------------------------------------------
 * second_review_bandwidth.sp    two stages, ac from V_B at the peak
 * ----------------------------------------------------------------------------
-* The kit path is written out, because a .lib line takes no environment variable.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/sigmoid_stage.spice
 
 * supplies and references, stage 2 shifted by 7.7 mV
