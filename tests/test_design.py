@@ -6,6 +6,21 @@ import pytest
 
 from awagm import design
 
+LOAD = 'flavour    = "pfet_01v8"\nw          = 1.0\nl          = 2.0'
+TAIL = '[stage.tail]\nflavour    = "nfet_01v8"\nw          = 1.0'
+
+# edit of the good case     replaced by                                                      error
+BAD_EDITS = (
+    ("[stage.mirror]",                 "[stage.spare]",                                      "stage.mirror"),
+    ("w          = 2.0",               "w          = -2.0",                                  "positive"),
+    ("l          = 1.0",               'l          = "1.0"',                                 "not a number"),
+    ("fingers    = 3",                 "fingers    = 2.5",                                   "whole number"),
+    (LOAD,                             LOAD.replace('"pfet_01v8"', '"pfet_01v8_lvt"').replace("2.0", "0.34"), "no model"),
+    ('flavour    = "nfet_01v8_lvt"',   'flavour    = "pfet_01v8_lvt"',                       "body is VSS"),
+    ("tail_units = 3",                 "tail_units = 4",                                     "tail_units 4"),
+    (TAIL,                             TAIL.replace("1.0", "1.1"),                           "bias device's finger"),
+)
+
 
 def edited(cases, tmp_path, old, new):
     text = (cases / "stage_good.toml").read_text()
@@ -31,57 +46,12 @@ def test_garbled_file_fails(cases):
         design.load_stage(cases / "stage_garbled.toml")
 
 
-def test_missing_device_fails(cases, tmp_path):
-    path = edited(cases, tmp_path, "[stage.mirror]", "[stage.spare]")
-    with pytest.raises(design.DesignError, match="stage.mirror"):
-        design.load_stage(path)
+@pytest.mark.parametrize("old, new, error", BAD_EDITS)
+def test_bad_edit_fails(cases, tmp_path, old, new, error):
+    with pytest.raises(design.DesignError, match=error):
+        design.load_stage(edited(cases, tmp_path, old, new))
 
 
-def test_negative_width_fails(cases, tmp_path):
-    path = edited(cases, tmp_path, 'w          = 2.0', 'w          = -2.0')
-    with pytest.raises(design.DesignError, match="positive"):
-        design.load_stage(path)
-
-
-def test_text_for_number_fails(cases, tmp_path):
-    path = edited(cases, tmp_path, 'l          = 1.0', 'l          = "1.0"')
-    with pytest.raises(design.DesignError, match="not a number"):
-        design.load_stage(path)
-
-
-def test_lvt_just_below_its_shortest_model_fails(cases, tmp_path):
-    text = (cases / "stage_good.toml").read_text()
-    path = tmp_path / "stage.toml"
-    path.write_text(text.replace('flavour    = "pfet_01v8"\nw          = 1.0\nl          = 2.0',
-                                 'flavour    = "pfet_01v8_lvt"\nw          = 1.0\nl          = 0.34', 1))
-    with pytest.raises(design.DesignError, match="no model"):
-        design.load_stage(path)
-
-
-def test_lvt_at_its_shortest_model_loads(cases, tmp_path):
-    text = (cases / "stage_good.toml").read_text()
-    path = tmp_path / "stage.toml"
-    path.write_text(text.replace('flavour    = "pfet_01v8"\nw          = 1.0\nl          = 2.0',
-                                 'flavour    = "pfet_01v8_lvt"\nw          = 1.0\nl          = 0.35', 1))
-    assert design.load_stage(path).device("load").length == pytest.approx(0.35)
-
-
-def test_pmos_in_an_nmos_place_fails(cases, tmp_path):
-    path = edited(cases, tmp_path, 'flavour    = "nfet_01v8_lvt"', 'flavour    = "pfet_01v8_lvt"')
-    with pytest.raises(design.DesignError, match="body is VSS"):
-        design.load_stage(path)
-
-
-def test_tail_fingers_must_match_tail_units(cases, tmp_path):
-    path = edited(cases, tmp_path, "tail_units = 3", "tail_units = 4")
-    with pytest.raises(design.DesignError, match="tail_units 4"):
-        design.load_stage(path)
-
-
-def test_tail_finger_unlike_bias_finger_fails(cases, tmp_path):
-    text = (cases / "stage_good.toml").read_text()
-    path = tmp_path / "stage.toml"
-    path.write_text(text.replace("[stage.tail]\nflavour    = \"nfet_01v8\"\nw          = 1.0",
-                                 "[stage.tail]\nflavour    = \"nfet_01v8\"\nw          = 1.1", 1))
-    with pytest.raises(design.DesignError, match="bias device's finger"):
-        design.load_stage(path)
+def test_lvt_pmos_at_its_shortest_model_loads(cases, tmp_path):
+    new = LOAD.replace('"pfet_01v8"', '"pfet_01v8_lvt"').replace("2.0", "0.35")
+    assert design.load_stage(edited(cases, tmp_path, LOAD, new)).device("load").length == pytest.approx(0.35)
