@@ -3,15 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 
 import pytest
 
 from awagm import netlist
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 
 def run(good_stage, cases, tmp_path, offset, standin=None):
     # The bench with the stand-in in place of the kit's models and the cell.
