@@ -9,6 +9,7 @@ import pytest
 
 from awagm import netlist
 
+
 def run(good_stage, cases, tmp_path, offset, standin=None):
     # The bench with the stand-in in place of the kit's models and the cell.
     text = netlist.stage_bench(good_stage, "case")
