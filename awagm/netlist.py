@@ -91,10 +91,11 @@ meas dc vmid find v(vin) when iout=ihalf
 meas dc tail_low min v(xdut.tail)
 meas dc itail_high max itail
 meas dc itail_low min itail
+meas dc iout_high max iout
 let offset_mv     = (vmid - {stage.vref:g}) * 1000
 let tail_v_min    = tail_low
 let tail_drop_pct = (itail_high - itail_low) / itail_high * 100
-let iout_max_ua   = iout[length(iout) - 1] * 1e6
+let iout_max_ua   = iout_high * 1e6
 print offset_mv tail_v_min tail_drop_pct iout_max_ua
 .endc
 .end

@@ -91,7 +91,7 @@ The findings and their state are listed in the table below.
      - Every stage of awagm writes only under ``build/``. The committed
        netlist and bench of the stage are copies that ``make views`` makes.
      - The rebuilt check of ``signoff run`` holds both copies equal to the
-       built files, and it passed in the run of section 3. Open: the two
+       built files, and it passed in every run of ``.ci/run``. Open: the two
        mis-sizing faults.
    * - R10
      - Compare passes a NaN ratio and misreads the extracted netlist.

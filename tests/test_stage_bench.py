@@ -70,3 +70,12 @@ def test_tail_lowest_at_the_top_of_the_sweep(good_stage, cases, tmp_path):
         "btail  TAIL  VSS  v = max(v(VIN), v(VREF)) - 0.5", "btail  TAIL  VSS  v = 1.1 - max(v(VIN), v(VREF))")
     figures, result = run(good_stage, cases, tmp_path, 0.0, standin=falling)
     assert figures["tail_v_min"] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_falling_stage_has_its_greatest_output_at_the_bottom(good_stage, cases, tmp_path):
+    # output logistic in VREF - VIN, so the greatest current lies at VIN = VREF - 0.2 V
+    falling = (cases / "stage_standin.spice").read_text().replace(
+        "exp(-(v(VIN) - v(VREF) - offset) / 0.035)", "exp(-(v(VREF) - v(VIN) - offset) / 0.035)")
+    figures, result = run(good_stage, cases, tmp_path, 0.002, standin=falling)
+    assert figures["iout_max_ua"] == pytest.approx(4 / (1 + 2.718281828 ** (-0.198 / 0.035)), rel=1e-3)
+    assert figures["offset_mv"] == pytest.approx(-2.0, abs=0.1)
