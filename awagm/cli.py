@@ -23,20 +23,21 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        stage = design.load_stage(arguments.design)
+        loaded = kit.load()
+        stage = design.load_stage(arguments.design, loaded)
 
         # schematic
         if arguments.command == "netlist":
-            for path in netlist.write(stage, arguments.design, f"{arguments.build}/netlist"):
+            for path in netlist.write(stage, arguments.design, f"{arguments.build}/netlist", loaded):
                 print(f"awagm netlist: wrote {path}")
             path = netlist.write_benches(stage, arguments.design, f"{arguments.build}/benches")
             print(f"awagm netlist: wrote {path}")
 
         # layout
         elif arguments.command == "layout":
-            path = stage_layout.write(stage, f"{arguments.build}/gds", f"{arguments.build}/layout")
+            path = stage_layout.write(stage, f"{arguments.build}/gds", f"{arguments.build}/layout", loaded)
             print(f"awagm layout: wrote {path}")
-            path = samples_layout.write(f"{arguments.build}/gds")
+            path = samples_layout.write(f"{arguments.build}/gds", loaded)
             print(f"awagm layout: wrote {path}")
     except (design.DesignError, kit.KitError, placement.LayoutError) as error:
         print(f"awagm {arguments.command}: {error}", file=sys.stderr)

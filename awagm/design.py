@@ -79,7 +79,7 @@ def _number(table, key, where, kind=float):
     return kind(value)
 
 
-def load_stage(path, kit=None):
+def load_stage(path, kit):
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"no design file at {path}")
@@ -90,7 +90,6 @@ def load_stage(path, kit=None):
     if "stage" not in data:
         raise DesignError(f"{path}: no [stage] table")
     table = data["stage"]
-    kit = kit or kits.load()
 
     # devices
     devices = []

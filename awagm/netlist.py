@@ -5,11 +5,9 @@
 from pathlib import Path
 
 from awagm import design, samples
-from awagm import kit as kits
 
 
-def subcircuit(name, ports, devices, description, source, kit=None):
-    kit = kit or kits.load()
+def subcircuit(name, ports, devices, description, source, kit):
     lines = [
         f"* {name} schematic",
         "* " + "-" * 76,
@@ -32,23 +30,23 @@ def subcircuit(name, ports, devices, description, source, kit=None):
     return "\n".join(lines)
 
 
-def stage_netlist(stage, source, kit=None):
+def stage_netlist(stage, source, kit):
     return subcircuit("sigmoid_stage", design.STAGE_PORTS, stage.devices,
                       "one differential stage of the sigmoid neuron", source, kit)
 
 
-def samples_netlist(kit=None):
+def samples_netlist(kit):
     return subcircuit(samples.NAME, samples.ports(), samples.devices(),
                       "device samples at edge sizes", "awagm/samples.py", kit)
 
 
-def write(stage, source, out):
+def write(stage, source, out, kit):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     stage_path = out / "sigmoid_stage.spice"
-    stage_path.write_text(stage_netlist(stage, source))
+    stage_path.write_text(stage_netlist(stage, source, kit))
     samples_path = out / f"{samples.NAME}.spice"
-    samples_path.write_text(samples_netlist())
+    samples_path.write_text(samples_netlist(kit))
     return [stage_path, samples_path]
 
 

@@ -15,6 +15,12 @@ def cases():
 
 
 @pytest.fixture
-def good_stage():
+def kit():
+    from awagm import kit as kits
+    return kits.load()
+
+
+@pytest.fixture
+def good_stage(kit):
     from awagm import design
-    return design.load_stage(CASES / "stage_good.toml")
+    return design.load_stage(CASES / "stage_good.toml", kit)

@@ -36,22 +36,22 @@ def test_good_case_loads(good_stage):
     assert good_stage.device("input").gate == "VIN"
 
 
-def test_missing_file_fails(tmp_path):
+def test_missing_file_fails(kit, tmp_path):
     with pytest.raises(design.DesignError, match="no design file"):
-        design.load_stage(tmp_path / "absent.toml")
+        design.load_stage(tmp_path / "absent.toml", kit)
 
 
-def test_garbled_file_fails(cases):
+def test_garbled_file_fails(kit, cases):
     with pytest.raises(design.DesignError):
-        design.load_stage(cases / "stage_garbled.toml")
+        design.load_stage(cases / "stage_garbled.toml", kit)
 
 
 @pytest.mark.parametrize("old, new, error", BAD_EDITS)
-def test_bad_edit_fails(cases, tmp_path, old, new, error):
+def test_bad_edit_fails(kit, cases, tmp_path, old, new, error):
     with pytest.raises(design.DesignError, match=error):
-        design.load_stage(edited(cases, tmp_path, old, new))
+        design.load_stage(edited(cases, tmp_path, old, new), kit)
 
 
-def test_lvt_pmos_at_its_shortest_model_loads(cases, tmp_path):
+def test_lvt_pmos_at_its_shortest_model_loads(kit, cases, tmp_path):
     new = LOAD.replace('"pfet_01v8"', '"pfet_01v8_lvt"').replace("2.0", "0.35")
-    assert design.load_stage(edited(cases, tmp_path, LOAD, new)).device("load").length == pytest.approx(0.35)
+    assert design.load_stage(edited(cases, tmp_path, LOAD, new), kit).device("load").length == pytest.approx(0.35)
