@@ -52,6 +52,7 @@ class Stage:
     vref: float
     ibias: float
     tail_units: int
+    vout_top: float
     devices: tuple
 
     def device(self, name):
@@ -62,11 +63,35 @@ class Stage:
 
 
 # ----------------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------------
+
+SUPPLY     = 1.8        # V
+BIAS_LIMIT = 20e-6      # A, the cell's whole supply current
+
+# [stage] key    kind   lowest  highest
+STAGE_KEYS = {
+    "vref":       (float, 0.0,    SUPPLY),
+    "ibias":      (float, 0.0,    BIAS_LIMIT),
+    "tail_units": (int,   0,      None),
+    "vout_top":   (float, 0.0,    SUPPLY),
+}
+DEVICE_KEYS = ("flavour", "w", "l", "fingers", "reason")
+
+# device       matched to
+MATCHED = {
+    "reference": "input",
+    "load_ref":  "load",
+    "mirror":    "load",
+}
+
+
+# ----------------------------------------------------------------------------
 # Loading
 # ----------------------------------------------------------------------------
 
 
-def _number(table, key, where, kind=float):
+def _number(table, key, where, kind=float, lowest=0.0, highest=None):
     if key not in table:
         raise DesignError(f"{where}: missing key {key!r}")
     value = table[key]
@@ -74,9 +99,67 @@ def _number(table, key, where, kind=float):
         raise DesignError(f"{where}: {key} = {value!r} is not a number")
     if kind is int and int(value) != value:
         raise DesignError(f"{where}: {key} = {value!r} is not a whole number")
-    if not value > 0:
-        raise DesignError(f"{where}: {key} = {value!r} must be positive")
+    if not value > lowest:
+        raise DesignError(f"{where}: {key} = {value!r} must be above {lowest:g}")
+    if highest is not None and value > highest:
+        raise DesignError(f"{where}: {key} = {value!r} must be at most {highest:g}")
     return kind(value)
+
+
+def _table(data, key, where, name):
+    if key not in data:
+        raise DesignError(f"{where}: no [{name}] table")
+    if not isinstance(data[key], dict):
+        raise DesignError(f"{where}: {key} = {data[key]!r} is not a table")
+    return data[key]
+
+
+def _device(table, name, drain, gate, source, body, path, kit):
+    where = f"{path} [stage.{name}]"
+    entry = _table(table, name, f"{path} [stage]", f"stage.{name}")
+    allowed = set(DEVICE_KEYS) | ({"ratio"} if name in MATCHED else set())
+    unknown = sorted(set(entry) - allowed)
+    if unknown:
+        raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+
+    # flavour
+    flavour = entry.get("flavour")
+    if not isinstance(flavour, str):
+        raise DesignError(f"{where}: flavour = {flavour!r} is not a device name")
+    try:
+        kit.model(flavour)
+    except kits.KitError as error:
+        raise DesignError(f"{where}: {error}") from error
+    if kit.is_pmos(flavour) != (body == "VDD"):
+        raise DesignError(f"{where}: {flavour} does not fit a device whose body is {body}")
+
+    # size
+    device = Device(name, flavour, _number(entry, "w", where), _number(entry, "l", where),
+                    _number(entry, "fingers", where, int), drain, gate, source, body)
+    if device.width < kits.MINIMUM_WIDTH[flavour] or device.length < kits.MINIMUM_LENGTH[flavour]:
+        raise DesignError(f"{where}: {flavour} of w = {device.width} um, l = {device.length} um has no model")
+    return device
+
+
+def _check_matched(stage, table, path):
+    """Matched devices share flavour and length, and their widths follow the stated ratio."""
+    for name, other in MATCHED.items():
+        device, reference = stage.device(name), stage.device(other)
+        where = f"{path} [stage.{name}]"
+        if (device.flavour, device.length) != (reference.flavour, reference.length):
+            raise DesignError(f"{where}: {device.flavour} of l = {device.length} um differs from "
+                              f"its matched device {other}, {reference.flavour} of l = {reference.length} um")
+
+        # same fingers unless a ratio is stated
+        if "ratio" not in table[name]:
+            if (device.width, device.fingers) != (reference.width, reference.fingers):
+                raise DesignError(f"{where}: {device.fingers} x {device.width} um differs from its matched "
+                                  f"device {other}, {reference.fingers} x {reference.width} um, and no ratio is stated")
+            continue
+        ratio = _number(table[name], "ratio", where)
+        if abs(device.total_width - ratio * reference.total_width) > 1e-6 * reference.total_width:
+            raise DesignError(f"{where}: {device.total_width:g} um of width is not ratio {ratio:g} "
+                              f"times the {reference.total_width:g} um of {other}")
 
 
 def load_stage(path, kit):
@@ -87,39 +170,25 @@ def load_stage(path, kit):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from error
-    if "stage" not in data:
-        raise DesignError(f"{path}: no [stage] table")
-    table = data["stage"]
+    table = _table(data, "stage", str(path), "stage")
 
-    # devices
-    devices = []
-    for name, drain, gate, source, body in STAGE_DEVICES:
-        where = f"{path} [stage.{name}]"
-        if name not in table:
-            raise DesignError(f"{path}: no [stage.{name}] table")
-        entry = table[name]
-        flavour = entry.get("flavour")
-        try:
-            kit.model(flavour)
-        except kits.KitError as error:
-            raise DesignError(f"{where}: {error}") from error
-        device = Device(name, flavour,
-                        _number(entry, "w", where), _number(entry, "l", where),
-                        _number(entry, "fingers", where, int),
-                        drain, gate, source, body)
-        if device.width < kits.MINIMUM_WIDTH[flavour] or device.length < kits.MINIMUM_LENGTH[flavour]:
-            raise DesignError(f"{where}: {flavour} of w = {device.width} um, l = {device.length} um has no model")
-        if kit.is_pmos(flavour) != (body == "VDD"):
-            raise DesignError(f"{where}: {flavour} does not fit a device whose body is {body}")
-        devices.append(device)
+    # devices and bias
+    devices = tuple(_device(table, *row, path, kit) for row in STAGE_DEVICES)
+    unknown = sorted(set(table) - set(STAGE_KEYS) - {device.name for device in devices})
+    if unknown:
+        raise DesignError(f"{path} [stage]: unknown key {unknown[0]!r}")
+    values = {key: _number(table, key, f"{path} [stage]", kind, lowest, highest)
+              for key, (kind, lowest, highest) in STAGE_KEYS.items()}
+    stage = Stage(devices=devices, **values)
 
     # tail ratio by fingers
-    stage = Stage(_number(table, "vref", f"{path} [stage]"), _number(table, "ibias", f"{path} [stage]"),
-                  _number(table, "tail_units", f"{path} [stage]", int), tuple(devices))
     bias, tail = stage.device("bias"), stage.device("tail")
     if (tail.width, tail.length, tail.flavour) != (bias.width, bias.length, bias.flavour):
         raise DesignError(f"{path}: the tail's fingers must equal the bias device's finger")
     if tail.fingers != stage.tail_units * bias.fingers:
         raise DesignError(f"{path}: tail has {tail.fingers} fingers, "
                           f"tail_units {stage.tail_units} times the bias device's {bias.fingers}")
+
+    # matched devices
+    _check_matched(stage, table, path)
     return stage

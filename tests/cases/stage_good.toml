@@ -6,6 +6,7 @@
 vref       = 0.8
 ibias      = 1e-6
 tail_units = 3
+vout_top   = 1.36
 
 [stage.bias]
 flavour    = "nfet_01v8"
