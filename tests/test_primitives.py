@@ -84,13 +84,31 @@ def test_implant_follows_the_device_kind():
     assert not region(layout, cell, r.NSDM).is_empty() and region(layout, cell, r.PSDM).is_empty()
 
 
-def test_terminals_are_apart_on_met1():
-    layout, cell, device = drawn(1.0, 0.5, 2)
-    source, drain, gate = (device.terminals[key] for key in ("S", "D", "G"))
-    assert source.y1 < 0 < device.diffusion.y1 < drain.y0
-    assert gate.x1 < device.diffusion.x0
-    for bus in (source, drain):
-        assert bus.height >= r.VIA_SIZE + 2 * r.MET1_VIA_END - 1e-9
+def via1_landing(layout, box):
+    """met1 pad of a via1 at the centre of a box, as primitives.via1 draws it."""
+    x, y = box.centre
+    pad = db.DBox(x - r.VIA_SIZE / 2 - r.MET1_VIA_ENCLOSE, y - r.VIA_SIZE / 2 - r.MET1_VIA_END,
+                  x + r.VIA_SIZE / 2 + r.MET1_VIA_ENCLOSE, y + r.VIA_SIZE / 2 + r.MET1_VIA_END)
+    return db.Region(pad.to_itype(layout.dbu))
+
+
+@pytest.mark.parametrize("width, fingers", [(1.0, 1), (1.0, 2), (0.42, 5)])
+def test_terminals_are_apart_on_met1(width, fingers):
+    layout, cell, device = drawn(width, 0.5, fingers)
+    met1 = region(layout, cell, r.MET1)
+
+    # a via lands on the middle of either bus
+    for key in ("S", "D"):
+        assert (via1_landing(layout, device.terminals[key]) - met1).is_empty(), key
+
+    # gate, source and drain are three met1 islands
+    islands = []
+    for key in ("G", "S", "D"):
+        centre = db.DBox(*device.terminals[key].centre, *device.terminals[key].centre).enlarged(r.GRID)
+        touched = list(met1.interacting(db.Region(centre.to_itype(layout.dbu))).each())
+        assert len(touched) == 1, key
+        islands.append(touched[0])
+    assert len(set(islands)) == 3
 
 
 def test_too_narrow_finger_is_refused():
@@ -132,3 +150,15 @@ def test_spread_keeps_the_rule_pitch_where_centres_fall_between_grid_points():
         centres = p.spread(start, start + 3.0, r.LICON_SIZE, r.LICON_SPACE)
         steps = {round(b - a, 6) for a, b in zip(centres, centres[1:])}
         assert steps == {round(r.LICON_SIZE + r.LICON_SPACE, 6)}, (start, steps)
+
+
+def test_gates_nearer_than_the_poly_space_are_refused():
+    with pytest.raises(ValueError, match="poly.2"):
+        p.check_gate_pitch(r.POLY_SPACE - r.GRID, p.STRAP_WIDTH)
+
+
+def test_via_pad_below_the_met1_area_is_refused():
+    # 0.26 by 0.32 um is 0.0832 um2, one grid step shorter falls under 0.083
+    p.check_via_pads(p.VIA_MET1_WIDTH, p.VIA_MET1_LENGTH, p.VIA_MET2_WIDTH, p.VIA_MET2_LENGTH)
+    with pytest.raises(ValueError, match="m1.6"):
+        p.check_via_pads(p.VIA_MET1_WIDTH, p.VIA_MET1_LENGTH - r.GRID, p.VIA_MET2_WIDTH, p.VIA_MET2_LENGTH)

@@ -2,7 +2,6 @@
 # primitives.py    MOS devices, taps, vias and labels in klayout.db
 # ----------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -75,7 +74,7 @@ def square(x, y, size):
 
 def spread(start, stop, size, space):
     """Centres of as many cuts of a size and spacing as fit in [start, stop], centred."""
-    count = max(1, int(math.floor((stop - start + space) / (size + space) + 1e-9)))
+    count = max(1, r.whole_steps(stop - start + space, size + space))
     total = count * size + (count - 1) * space
 
     # Snap the first centre only and step on the grid, because snapping each
@@ -88,6 +87,20 @@ def spread(start, stop, size, space):
 # ----------------------------------------------------------------------------
 # Vias and labels
 # ----------------------------------------------------------------------------
+
+VIA_MET1_WIDTH  = snap(r.VIA_SIZE + 2 * r.MET1_VIA_ENCLOSE)
+VIA_MET1_LENGTH = snap(r.VIA_SIZE + 2 * r.MET1_VIA_END)
+VIA_MET2_WIDTH  = snap(r.VIA_SIZE + 2 * r.MET2_VIA_ENCLOSE)
+VIA_MET2_LENGTH = snap(r.VIA_SIZE + 2 * r.MET2_VIA_END)
+
+
+def check_via_pads(met1_width, met1_length, met2_width, met2_length):
+    """A via1 pad standing alone keeps the least metal area."""
+    r.require(met1_width * met1_length, r.MET1_AREA, "m1.6", "area of the met1 pad of a via1")
+    r.require(met2_width * met2_length, r.MET2_AREA, "m2.6", "area of the met2 pad of a via1")
+
+
+check_via_pads(VIA_MET1_WIDTH, VIA_MET1_LENGTH, VIA_MET2_WIDTH, VIA_MET2_LENGTH)
 
 
 def via1(drawing, x, y):
@@ -117,11 +130,20 @@ def pin(drawing, name, box, layer="met1"):
 # Taps
 # ----------------------------------------------------------------------------
 
+TAP_HEIGHT = snap(r.LICON_SIZE + 2 * r.LICON_TAP_END)
+
+
+def check_tap(tap_height):
+    """Implant over a tap strip."""
+    r.require(tap_height + 2 * r.IMPLANT_ENCLOSE, r.IMPLANT_WIDTH, "nsd.1 and psd.1", "implant height over a tap strip")
+
+
+check_tap(TAP_HEIGHT)
+
 
 def tap_strip(drawing, x0, x1, y, well):
     """Horizontal tap strip centred on y, strapped to a met1 rail; returns the rail."""
-    height = snap(r.LICON_SIZE + 2 * r.LICON_TAP_END)
-    tap = Box(snap(x0), snap(y - height / 2), snap(x1), snap(y + height / 2))
+    tap = Box(snap(x0), snap(y - TAP_HEIGHT / 2), snap(x1), snap(y + TAP_HEIGHT / 2))
     drawing.rect(r.TAP, tap)
     drawing.rect(r.PSDM if well == "p" else r.NSDM, tap.grown(r.IMPLANT_ENCLOSE))
 
@@ -135,7 +157,7 @@ def tap_strip(drawing, x0, x1, y, well):
     # rail on met1
     for x in spread(li.x0 + r.MET1_MCON_END, li.x1 - r.MET1_MCON_END, r.MCON_SIZE, r.MCON_SPACE):
         drawing.rect(r.MCON, square(x, y, r.MCON_SIZE))
-    rail = Box(li.x0, snap(li.y0 - 0.04), li.x1, snap(li.y1 + 0.04))
+    rail = Box(li.x0, snap(li.y0 - r.RAIL_MARGIN), li.x1, snap(li.y1 + r.RAIL_MARGIN))
     drawing.rect(r.MET1, rail)
     return rail
 
@@ -177,12 +199,35 @@ class Mos:
         return copy
 
 
-END_REGION   = snap(r.LICON_TO_GATE + r.LICON_SIZE + r.LICON_DIFF_END)
-INNER_REGION = snap(2 * r.LICON_TO_GATE + r.LICON_SIZE)
-BUS_HEIGHT   = snap(r.VIA_SIZE + 2 * r.MET1_VIA_END)
-BUS_GAP      = 0.30
-BAR_GAP      = 0.20
-BAR_HEIGHT   = snap(r.LICON_SIZE + 2 * r.LICON_POLY_ENCLOSE)
+END_REGION       = snap(r.LICON_TO_GATE + r.LICON_SIZE + r.LICON_DIFF_END)
+INNER_REGION     = snap(2 * r.LICON_TO_GATE + r.LICON_SIZE)
+NARROWEST_FINGER = snap(r.LICON_SIZE + 2 * r.LICON_DIFF_END)
+STRAP_WIDTH      = snap(r.LICON_SIZE + 2 * r.MET1_MCON_ENCLOSE)
+BUS_HEIGHT       = VIA_MET1_LENGTH
+BUS_GAP          = 0.30
+BAR_GAP          = 0.20
+BAR_HEIGHT       = snap(r.LICON_SIZE + 2 * r.LICON_POLY_ENCLOSE)
+
+
+def check_gate_pitch(inner_region, strap_width):
+    """Neighbouring gates, contact columns and straps at the shortest gate."""
+    r.require(inner_region, r.POLY_SPACE, "poly.2", "space between gates")
+    r.require(r.POLY_WIDTH + inner_region - r.LICON_SIZE, r.LI_SPACE, "li.3", "space between contact columns")
+    r.require(r.POLY_WIDTH + inner_region - strap_width, r.MET1_SPACE, "m1.2", "space between straps")
+
+
+def check_device(narrowest_finger, strap_width, bus_height, bar_gap):
+    """Widths of implant, li and met1 and the gap under the poly bar."""
+    r.require(narrowest_finger + 2 * r.IMPLANT_ENCLOSE, r.IMPLANT_WIDTH, "nsd.1 and psd.1",
+              "implant width over the narrowest finger")
+    r.require(r.LICON_SIZE, r.LI_WIDTH, "li.1", "li width of a contact column")
+    r.require(strap_width, r.MET1_WIDTH, "m1.1", "strap width")
+    r.require(bus_height, r.MET1_WIDTH, "m1.1", "bus height")
+    r.require(bar_gap, r.POLY_TO_DIFF, "poly.4", "gap from the poly bar to the diffusion")
+
+
+check_gate_pitch(INNER_REGION, STRAP_WIDTH)
+check_device(NARROWEST_FINGER, STRAP_WIDTH, BUS_HEIGHT, BAR_GAP)
 
 
 def mos(drawing, name, flavour, width, length, fingers, pmos, lvt):
@@ -195,59 +240,86 @@ def mos(drawing, name, flavour, width, length, fingers, pmos, lvt):
     """
     if fingers < 1:
         raise ValueError(f"{name}: finger count {fingers} must be at least 1")
-    if width < snap(r.LICON_SIZE + 2 * r.LICON_DIFF_END):
+    if width < NARROWEST_FINGER:
         raise ValueError(f"{name}: finger width {width} um is too narrow for a contact")
-    if length < 0.15:
+    if length < r.POLY_WIDTH:
         raise ValueError(f"{name}: length {length} um is below the poly width")
-    width = snap(width)
-    length = snap(length)
-    device = Mos(name, flavour, width, length, fingers, pmos, lvt)
+    device = Mos(name, flavour, snap(width), snap(length), fingers, pmos, lvt)
+    pitch = snap(device.length + INNER_REGION)
 
-    # diffusion
-    pitch = snap(length + INNER_REGION)
-    span = snap(2 * END_REGION + fingers * length + (fingers - 1) * INNER_REGION)
-    diffusion = Box(0, 0, span, width)
+    device.diffusion = _diffusion_and_implants(drawing, device)
+    bar = _gates_and_poly_bar(drawing, device, pitch)
+    gate_pad = _gate_contact(drawing, bar)
+
+    source_y0 = snap(-BUS_GAP - BUS_HEIGHT)
+    drain_y0 = snap(max(bar.y1, gate_pad.y1) + BAR_GAP)
+    left, right = _contact_columns(drawing, device, pitch, source_y0, snap(drain_y0 + BUS_HEIGHT))
+    source, drain = _source_and_drain_buses(drawing, left, right, source_y0, drain_y0)
+
+    device.terminals = {"G": gate_pad, "S": source, "D": drain}
+    device.outline = _outline(device, gate_pad, source, drain)
+    return device
+
+
+def _diffusion_and_implants(drawing, device):
+    span = snap(2 * END_REGION + device.fingers * device.length + (device.fingers - 1) * INNER_REGION)
+    diffusion = Box(0, 0, span, device.width)
     drawing.rect(r.DIFF, diffusion)
-    drawing.rect(r.PSDM if pmos else r.NSDM, diffusion.grown(r.IMPLANT_ENCLOSE))
-    if lvt:
+    drawing.rect(r.PSDM if device.pmos else r.NSDM, diffusion.grown(r.IMPLANT_ENCLOSE))
+    if device.lvt:
         drawing.rect(r.LVTN, diffusion.grown(r.LVTN_ENCLOSE_GATE))
-    device.diffusion = diffusion
+    return diffusion
 
-    # gates and poly bar
-    bar_y0 = snap(width + BAR_GAP)
+
+def _gates_and_poly_bar(drawing, device, pitch):
+    """Gates from their end caps up into a bar that reaches the gate contact."""
+    bar_y0 = snap(device.width + BAR_GAP)
     bar_y1 = snap(bar_y0 + BAR_HEIGHT)
-    for index in range(fingers):
+    for index in range(device.fingers):
         x0 = snap(END_REGION + index * pitch)
-        gate = Box(x0, snap(-r.POLY_ENDCAP), snap(x0 + length), bar_y1)
-        drawing.rect(r.POLY, gate)
-        device.gates.append(Box(x0, 0, snap(x0 + length), width))
+        drawing.rect(r.POLY, Box(x0, snap(-r.POLY_ENDCAP), snap(x0 + device.length), bar_y1))
+        device.gates.append(Box(x0, 0, snap(x0 + device.length), device.width))
 
-    # gate contact left of the diffusion
-    licon = Box(snap(-r.POLY_LICON_TO_DIFF - r.LICON_SIZE), snap(bar_y0 + r.LICON_POLY_ENCLOSE),
-                snap(-r.POLY_LICON_TO_DIFF), snap(bar_y0 + r.LICON_POLY_ENCLOSE + r.LICON_SIZE))
-    pad = Box(snap(licon.x0 - r.LICON_POLY_END), bar_y0, snap(licon.x1 + r.LICON_POLY_END), bar_y1)
-    drawing.rect(r.POLY, Box(pad.x0, bar_y0, device.gates[-1].x1, bar_y1))
+    bar = Box(snap(_gate_licon(bar_y0).x0 - r.LICON_POLY_END), bar_y0, device.gates[-1].x1, bar_y1)
+    drawing.rect(r.POLY, bar)
+    return bar
+
+
+def _gate_licon(bar_y0):
+    """Gate contact cut on the poly bar, left of the diffusion."""
+    x1 = snap(-r.POLY_LICON_TO_DIFF)
+    y0 = snap(bar_y0 + r.LICON_POLY_ENCLOSE)
+    return Box(snap(x1 - r.LICON_SIZE), y0, x1, snap(y0 + r.LICON_SIZE))
+
+
+def _gate_contact(drawing, bar):
+    """Contact stack from the poly bar up to a met1 pad left of the diffusion; returns the pad."""
+    licon = _gate_licon(bar.y0)
     drawing.rect(r.LICON, licon)
     drawing.rect(r.NPC, licon.grown(r.NPC_ENCLOSE_LICON))
     drawing.rect(r.LI, Box(licon.x0, snap(licon.y0 - r.LI_LICON_END), licon.x1, snap(licon.y1 + r.LI_LICON_END)))
     drawing.rect(r.MCON, licon)
-    gate_pad = Box(snap(licon.x0 - r.MET1_MCON_END), snap(licon.y0 - r.MET1_VIA_END),
-                   snap(licon.x1 + r.MET1_MCON_END), snap(licon.y1 + r.MET1_VIA_END))
-    drawing.rect(r.MET1, gate_pad)
-    device.terminals["G"] = gate_pad
+    pad = Box(snap(licon.x0 - r.MET1_MCON_END), snap(licon.y0 - r.MET1_VIA_END),
+              snap(licon.x1 + r.MET1_MCON_END), snap(licon.y1 + r.MET1_VIA_END))
+    drawing.rect(r.MET1, pad)
+    return pad
 
-    # contact columns
-    rows = spread(r.LICON_DIFF_END, width - r.LICON_DIFF_END, r.LICON_SIZE, r.LICON_SPACE)
+
+def _contact_columns(drawing, device, pitch, source_y0, drain_y1):
+    """Contact columns with their straps, the sources down to source_y0 and the drains up to drain_y1.
+
+    Returns the left edge of the first strap and the right edge of the last.
+    """
+    rows = spread(r.LICON_DIFF_END, device.width - r.LICON_DIFF_END, r.LICON_SIZE, r.LICON_SPACE)
     device.contact_rows = len(rows)
     li_y0 = snap(rows[0] - r.LICON_SIZE / 2 - r.LI_LICON_END)
     li_y1 = snap(rows[-1] + r.LICON_SIZE / 2 + r.LI_LICON_END)
     cuts = spread(li_y0, li_y1, r.MCON_SIZE, r.MCON_SPACE)
-    source_bus_y1 = snap(-BUS_GAP)
-    source_bus_y0 = snap(source_bus_y1 - BUS_HEIGHT)
-    drain_bus_y0 = snap(max(bar_y1, gate_pad.y1) + BAR_GAP)
-    drain_bus_y1 = snap(drain_bus_y0 + BUS_HEIGHT)
-    columns = {"S": [], "D": []}
-    for column in range(fingers + 1):
+    cut_y0 = snap(cuts[0] - r.MCON_SIZE / 2 - r.MET1_MCON_END)
+    cut_y1 = snap(cuts[-1] + r.MCON_SIZE / 2 + r.MET1_MCON_END)
+
+    straps = []
+    for column in range(device.fingers + 1):
         x0 = snap(END_REGION + column * pitch - r.LICON_TO_GATE - r.LICON_SIZE)
         x1 = snap(x0 + r.LICON_SIZE)
         for y in rows:
@@ -255,29 +327,27 @@ def mos(drawing, name, flavour, width, length, fingers, pmos, lvt):
         drawing.rect(r.LI, Box(x0, li_y0, x1, li_y1))
         for y in cuts:
             drawing.rect(r.MCON, Box(x0, snap(y - r.MCON_SIZE / 2), x1, snap(y + r.MCON_SIZE / 2)))
-        strap_x0 = snap(x0 - r.MET1_MCON_ENCLOSE)
-        strap_x1 = snap(x1 + r.MET1_MCON_ENCLOSE)
-        cut_y0 = snap(cuts[0] - r.MCON_SIZE / 2 - r.MET1_MCON_END)
-        cut_y1 = snap(cuts[-1] + r.MCON_SIZE / 2 + r.MET1_MCON_END)
-        if column % 2 == 0:
-            drawing.rect(r.MET1, Box(strap_x0, source_bus_y0, strap_x1, cut_y1))
-            columns["S"].append((strap_x0, strap_x1))
-        else:
-            drawing.rect(r.MET1, Box(strap_x0, cut_y0, strap_x1, drain_bus_y1))
-            columns["D"].append((strap_x0, strap_x1))
 
-    # source and drain buses
-    left = min(columns["S"][0][0], columns["D"][0][0])
-    right = max(columns["S"][-1][1], columns["D"][-1][1])
-    source = Box(left, source_bus_y0, right, source_bus_y1)
-    drain = Box(left, drain_bus_y0, right, drain_bus_y1)
+        strap_x0 = snap(x0 - r.MET1_MCON_ENCLOSE)
+        strap_x1 = snap(strap_x0 + STRAP_WIDTH)
+        if column % 2 == 0:
+            strap = Box(strap_x0, source_y0, strap_x1, cut_y1)
+        else:
+            strap = Box(strap_x0, cut_y0, strap_x1, drain_y1)
+        drawing.rect(r.MET1, strap)
+        straps.append(strap)
+    return straps[0].x0, straps[-1].x1
+
+
+def _source_and_drain_buses(drawing, left, right, source_y0, drain_y0):
+    source = Box(left, source_y0, right, snap(source_y0 + BUS_HEIGHT))
+    drain = Box(left, drain_y0, right, snap(drain_y0 + BUS_HEIGHT))
     drawing.rect(r.MET1, source)
     drawing.rect(r.MET1, drain)
-    device.terminals["S"] = source
-    device.terminals["D"] = drain
+    return source, drain
 
-    # outline with implants and threshold layers
-    outline = Box(gate_pad.x0, source_bus_y0, max(span, drain.x1), drain_bus_y1)
-    implant = diffusion.grown(r.IMPLANT_ENCLOSE)
-    device.outline = outline.union(implant)
-    return device
+
+def _outline(device, gate_pad, source, drain):
+    """Box around the metal and the implant."""
+    outline = Box(gate_pad.x0, source.y0, max(device.diffusion.x1, drain.x1), drain.y1)
+    return outline.union(device.diffusion.grown(r.IMPLANT_ENCLOSE))

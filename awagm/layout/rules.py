@@ -4,6 +4,8 @@
 # Layer numbers are those of the kit's KLayout technology (sky130A.lyt) and
 # rule names those of its DRC deck and Magic technology file. Lengths in um.
 
+import math
+
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
 # ----------------------------------------------------------------------------
@@ -14,7 +16,6 @@ TAP        = (65, 44)
 POLY       = (66, 20)
 LICON      = (66, 44)
 LI         = (67, 20)
-LI_LABEL   = (67, 5)
 MCON       = (67, 44)
 MET1       = (68, 20)
 MET1_LABEL = (68, 5)
@@ -27,7 +28,6 @@ NSDM       = (93, 44)
 PSDM       = (94, 20)
 NPC        = (95, 20)
 LVTN       = (125, 44)
-BOUNDARY   = (235, 4)
 
 GRID = 0.005
 
@@ -36,6 +36,7 @@ GRID = 0.005
 # ----------------------------------------------------------------------------
 
 DIFF_SPACE          = 0.27    # difftap.3
+POLY_WIDTH          = 0.15    # poly.1a
 POLY_SPACE          = 0.21    # poly.2
 POLY_ENDCAP         = 0.13    # poly.8
 POLY_TO_DIFF        = 0.075   # poly.4
@@ -55,7 +56,6 @@ NPC_ENCLOSE_LICON   = 0.10    # licon.15
 
 LICON_SIZE          = 0.17    # licon.1
 LICON_SPACE         = 0.17    # licon.2
-LICON_DIFF_ENCLOSE  = 0.04    # licon.5a
 LICON_DIFF_END      = 0.06    # licon.5c
 LICON_TAP_END       = 0.12    # licon.7
 LICON_POLY_ENCLOSE  = 0.05    # licon.8
@@ -87,6 +87,38 @@ MET2_AREA           = 0.0676  # m2.6
 MET2_VIA_ENCLOSE    = 0.055   # m2.4
 MET2_VIA_END        = 0.085   # m2.5
 
+# ----------------------------------------------------------------------------
+# Generator dimensions
+# ----------------------------------------------------------------------------
+
+DBU                 = 0.001   # layout database unit
+STRAP_OVERLAP       = 0.05    # strap onto rail and bus
+RAIL_MARGIN         = 0.04    # met1 rail around li
+NWELL_OVER_TAP      = 0.10    # extra n-well above tap
+TRACK_OVERHANG      = 0.20    # track past its end stubs
+TRACK_INSET         = 0.20    # pin track from left edge
+PIN_LENGTH          = 0.50    # signal pin length
+SUPPLY_PIN_LENGTH   = 1.00    # supply pin length
+EXTENT_BELOW_VSS    = 0.20    # extent under VSS rail
+STUB_STEP           = 0.05    # stub place step
+
+# ----------------------------------------------------------------------------
+# Grid arithmetic and rule checks
+# ----------------------------------------------------------------------------
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
+
+
+def whole_steps(span, step):
+    """Whole steps in a span."""
+    # Add a small margin before the floor, because a span that is an exact
+    # multiple of the step, such as 0.15 / 0.05, comes out just under it.
+    return int(math.floor(span / step + 1e-9))
+
+
+def require(value, least, rule, what):
+    """Raise when a dimension the generators draw falls short of a rule."""
+    if round(value, 6) < round(least, 6):
+        raise ValueError(f"{what} of {round(value, 6)} falls short of {rule}, which asks for {least}")
