@@ -56,10 +56,12 @@ bias or tail finger  1 µA     0.21  10.3   7.9
 load or mirror       2 µA     1.73  7.5    9.1
 ===================  =======  ====  =====  =====
 
-The pair stays in weak inversion at every corner. Its hand gm/ID is 35.4 at
-ss_cold (UT = 20.1 mV) and 24.0 at ff_hot (UT = 30.9 mV), against the target
-of at least 20 S/A. The bias finger has the narrowest width at the longest
-mirror length, so gm/ID near 8 is the lowest that the mirror reaches at 1 µA.
+The pair is not in weak inversion at balance, as the run of section 3.2
+shows at every corner. Its hand gm/ID is
+35.4 at ss_cold (UT = 20.1 mV) and 24.0 at ff_hot (UT = 30.9 mV), against the
+target of at least 20 S/A. The bias finger has the narrowest width at the
+longest mirror length, so gm/ID near 8 is the lowest that the mirror reaches
+at 1 µA.
 
 2.2 Tail headroom at ss_cold
 ----------------------------
@@ -106,15 +108,20 @@ are lvt for that reason.
 3. Operating points
 ===================
 
-The figures of this section were made by the run below, from the repository
-root with PDK_ROOT set, with ngspice-45 on one thread. It takes about 4 minutes.
+3.1 Corner sweep
+----------------
+
+The figures of this subsection were made by the run below, from the
+repository root with PDK_ROOT set, with ngspice-45 on one thread. It takes
+about 4 minutes.
 
 .. code-block:: sh
 
    ngspice -b doc/runs/stage_first_cut.sp
 
-For each corner the deck builds the stage with ``circbyline`` on
-``.lib sky130.lib.spice CORNER`` from ``$PDK_ROOT/sky130A/libs.tech/combined``.
+For each corner the deck builds the stage with ``circbyline`` on the library
+section of the corner's process, ``.lib sky130.lib.spice SECTION``, from
+``$PDK_ROOT/sky130A/libs.tech/combined``.
 It feeds 1 µA into IBIAS, holds VOUT at 1.0 V and sweeps VIN from 0.6 to
 1.0 V in 10 mV steps. Each device quantity is read as
 ``@m.xNAME.msky130_fd_pr__FLAVOUR[quantity]`` and saved with ``save`` before
@@ -127,16 +134,16 @@ gm/ID are taken at balance, where the input and reference devices agree to
 over the sweep. Margins are VDS less the saturation voltage less 50 mV,
 computed before rounding.
 
-======  ======  =======  ======  ========  ========  ======  ============  ======
-Corner  T (°C)  It (µA)  Pair    Tail VDS  vdsat     Margin  2/(gm/ID)     Margin
-                         gm/ID   (mV)      (mV)      (mV)    (mV)          (mV)
-======  ======  =======  ======  ========  ========  ======  ============  ======
-tt      27      3.736    27.0    343       187       106     217           75
-ss      −40     3.545    32.1    276       153       72      199           26
-ff      85      3.875    23.3    402       212       139     225           127
-sf      27      3.781    27.0    367       187       129     217           99
-fs      27      3.691    27.0    319       186       82      217           51
-======  ======  =======  ======  ========  ========  ======  ============  ======
+=======  ======  =======  ======  ========  ========  ==========  ============  ==============
+Corner   T (°C)  It (µA)  Pair    Tail VDS  vdsat     Margin by   2/(gm/ID)     Margin by
+                          gm/ID   (mV)      (mV)      vdsat (mV)  (mV)          2/(gm/ID) (mV)
+=======  ======  =======  ======  ========  ========  ==========  ============  ==============
+tt       27      3.736    27.0    343       187       106         217           75
+ss_cold  −40     3.545    32.1    276       153       72          199           26
+ff_hot   85      3.875    23.3    402       212       139         225           127
+sf       27      3.781    27.0    367       187       129         217           99
+fs       27      3.691    27.0    319       186       82          217           51
+=======  ======  =======  ======  ========  ========  ==========  ============  ==============
 
 It lies 3 to 11 % below 4 µA, because the tail works at a VDS well below the
 VGS of the bias diode.
@@ -144,28 +151,66 @@ VGS of the bias diode.
 The lowest margin of every other device over the sweep, by vdsat and in mV,
 is given in the table below.
 
-=========  ===  ===  ===  ===  ===
-Device     tt   ss   ff   sf   fs
-=========  ===  ===  ===  ===  ===
-bias       523  614  443  478  569
-input      442  366  519  294  588
-reference  619  543  697  472  766
-load       209  387  41   351  63
-load_ref   209  387  41   351  63
-mirror     475  534  425  498  447
-=========  ===  ===  ===  ===  ===
+=========  ===  =======  ======  ===  ===
+Device     tt   ss_cold  ff_hot  sf   fs
+=========  ===  =======  ======  ===  ===
+bias       523  614      443     478  569
+input      442  366      519     294  588
+reference  619  543      697     472  766
+load       209  387      41      351  63
+load_ref   209  387      41      351  63
+mirror     475  534      425     498  447
+=========  ===  =======  ======  ===  ===
 
 With 2/(gm/ID) in place of vdsat every margin stays positive except those of
-the loads at ff, −16 mV for load and −17 mV for load_ref. The loads keep
+the loads at ff_hot, −16 mV for load and −17 mV for load_ref. The loads keep
 +5 mV at fs. Their worst point is the end of the sweep where their side is
-off, and there a load carries 31 nA at ff, under 1 % of It. At balance the
+off, and there a load carries 31 nA at ff_hot, under 1 % of It. At balance the
 run puts the bias and tail at gm/ID 8.9 to 10.1 and the loads and mirror at
 7.1 to 10.3.
 
-The corner names are those of the library's sections. In this library the sf
-section has the faster nfet and the slower pfet, the reverse of its header
-comment. The pair's threshold is 525 mV at sf and 577 mV at fs, and the
-load's is 570 mV at sf and 257 mV at fs.
+Each corner takes the library section of its process, tt, ss, ff, sf or fs. In
+this library the sf section has the faster nfet and the slower pfet, the
+reverse of its header comment. The pair's threshold is 525 mV at sf and 577 mV
+at fs, and the load's is 570 mV at sf and 257 mV at fs.
+
+3.2 Inversion level of the pair
+-------------------------------
+
+The figures of this subsection were made by the run below, from the
+repository root after ``make design``, with ngspice-45 on one thread. It
+takes under a minute.
+
+.. code-block:: sh
+
+   ngspice -b doc/runs/pair_inversion.sp
+
+For each corner the deck includes ``build/netlist/sigmoid_stage.spice``, one
+instance a finger, feeds 1 µA into IBIAS, sets VIN = VREF = 0.80 V and holds
+VOUT at 0.5 V. The pair's gm/ID at this balance point is the sum of gm over
+the sum of id of the 16 input fingers. A single nfet_01v8_lvt finger of 5 µm
+by 1 µm is then held at the VDS and VSB of an input finger at balance, and its
+VGS is swept from the balance VGS down to 0.1 V in 1 mV steps. Its greatest
+gm/ID is the weak-inversion gm/ID 1/(n·UT), and the slope factor n follows
+from it with UT = kT/q at the corner's temperature.
+
+The weak-inversion gm/ID, the pair's gm/ID at balance as a percentage of it,
+and n are given in the table below. The pair's gm/ID at balance is that of the
+table of section 3.1 at every corner.
+
+=======  ==========  =========  =====
+Corner   Weak gm/ID  Ratio (%)  n
+=======  ==========  =========  =====
+tt       31.5        85.6       1.226
+ss_cold  40.4        79.4       1.231
+ff_hot   26.4        88.3       1.226
+sf       31.6        85.5       1.225
+fs       31.5        85.8       1.228
+=======  ==========  =========  =====
+
+The greatest gm/ID lies at the low end of the sweep at every corner. The pair
+is furthest from weak inversion at ss_cold, where UT is smallest. The run's n
+is below the hand value of section 2.1 at every corner.
 
 4. Left to the sizing tool
 ==========================
