@@ -56,12 +56,11 @@ bias or tail finger  1 µA     0.21  10.3   7.9
 load or mirror       2 µA     1.73  7.5    9.1
 ===================  =======  ====  =====  =====
 
-The pair is not in weak inversion at balance, as the run of section 3.2
-shows at every corner. Its hand gm/ID is
-35.4 at ss_cold (UT = 20.1 mV) and 24.0 at ff_hot (UT = 30.9 mV), against the
-target of at least 20 S/A. The bias finger has the narrowest width at the
-longest mirror length, so gm/ID near 8 is the lowest that the mirror reaches
-at 1 µA.
+The pair is not in weak inversion at balance, as the run of section 3.2 shows
+at every corner. Its hand gm/ID is 35.4 at ss_cold (UT = 20.1 mV) and 24.0 at
+ff_hot (UT = 30.9 mV), against the target of at least 20 S/A. The bias finger
+has the narrowest width at the longest mirror length, so gm/ID near 8 is the
+lowest that the mirror reaches at 1 µA.
 
 2.2 Tail headroom at ss_cold
 ----------------------------
