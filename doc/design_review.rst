@@ -2,148 +2,145 @@
 Design review of awagm
 =========================
 
-1. Scope
-========
-
-This table follows every finding of the design review of the plan (R1 to
-R10) and every case of the second review of the plan (S1 and S2). Each row
-gives the failing case in brief, its severity, the fix taken or the reason
-for none, and the test or run that covers it. A row stays open until that
-test or run exists, and each open row is an ``awagm:review`` row of
-``signoff/pending``.
-
-2. Findings
+1. Findings
 ===========
 
-The findings and their state are listed in the table below.
+The table below follows every finding of the design review of the plan (R1
+to R10) and every case of the second review of the plan (S1 and S2). Each
+row gives the failing case in brief, its severity, the fix taken or the
+reason for none, the tests and runs that must cover it, and its status. A
+finding is closed once all of those exist, and each open finding is an
+``awagm:review`` row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 22 8 30 35
+   :widths: 5 20 8 24 24 19
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - R1
      - An nfet_01v8 pair at VREF 0.6 V leaves the tail mirror in triode, and
        the midpoint moves by 1.4 µA at tt and 2.5 µA at ss_cold.
      - blocker
      - The stage's pair is nfet_01v8_lvt at VREF 0.80 V, chosen for the tail
        headroom at ss_cold (Stage first cut, section 2.2).
-     - The operating points of Stage first cut, section 3, give the tail
-       VDS − vdsat − 50 mV as 72 mV at ss_cold. The stage bench prints
-       tail_v_min after extraction at every corner. Open: a sizing test that
-       fails a tail below VDSsat + 50 mV, and midpoint_offset at ss_cold.
+     - The stage_tail_headroom row at every corner, a sizing test that fails
+       a tail below VDSsat + 50 mV, and midpoint_offset at ss_cold.
+     - Open. The row holds the stage's tail (Sigmoid stage, section 4.4).
+       The sizing and the whole cell are not built.
    * - R2
      - With an NMOS-only R_AB the derivative error is 10.6 % at the lowest
        gain, though the sigmoid error is under 1 %.
      - blocker
-     - Not built yet. The R_AB study takes the derivative error as its
-       objective at both ends of the gain range and every corner.
-     - Open: the study's runs and the derivative_error rows.
+     - The R_AB study takes the derivative error as its objective at both
+       ends of the gain range and every corner.
+     - The study's runs and the derivative_error rows.
+     - Open. Not built.
    * - R3
      - Eq. 8 gives a negative R_AB at 1.8 V, because the PMOS of R_AB is off
        at the lowest gain.
      - blocker
-     - Not built yet. R_AB is the clipped sum of both devices' conductances
-       from the tables, and a non-positive result stops the sizing.
-     - Open: a unit test at that case and a test of R_AB against ngspice.
+     - R_AB is the clipped sum of both devices' conductances from the tables,
+       and a non-positive result stops the sizing.
+     - A unit test at that case and a test of R_AB against ngspice.
+     - Open. Not built.
    * - R4
      - A fixed high-gain setting gives R ratios of 2.92 to 7.47 across the
        corners, and a bisection inside a bench cannot run.
      - blocker
-     - Not built yet. A fixed ladder of at most 16 settings is swept in one
-       ngspice process.
-     - Open: measure tests for an unbounded A and a narrow transition, and
+     - A fixed ladder of at most 16 settings is swept in one ngspice
+       process.
+     - Measure tests for an unbounded A and a narrow transition, and
        gain_ratio at every corner.
+     - Open. Not built.
    * - R5
      - With the kit's real noise the SNR is 35.5 dB at ff_hot.
      - blocker
-     - Not built yet. A ratioed stage-2 pair, a larger tail and more device
-       area.
-     - Open: the noise prediction against an ngspice noise run, and snr at
-       every corner.
+     - A ratioed stage-2 pair, a larger tail and more device area.
+     - The noise prediction against an ngspice noise run, and snr at every
+       corner.
+     - Open. Not built.
    * - R6
      - The swing follows the load resistor's corner and leaves 0.16 V of
        headroom at ss_cold.
      - serious
-     - Not built yet. The stage has no load resistor, and the output branch
-       is sized with the whole cell.
-     - Open: the headroom check of the sizing and derivative_error at
-       ss_cold.
+     - The stage has no load resistor, and the output branch is sized with
+       the whole cell.
+     - The headroom check of the sizing and derivative_error at ss_cold.
+     - Open. The stage bench measures the output mirror's droop up to the
+       top of the swing (Sigmoid stage, section 4.2).
    * - R7
      - The tables' 100 mV VDS step and 0.9 V VSB limit cannot describe R_AB.
      - serious
-     - Not built yet. A triode grid for the flavours of R_AB.
-     - Open: a table test at a negative VDS and at VSB 1.5 V.
+     - A triode grid for the flavours of R_AB.
+     - A table test at a negative VDS and at VSB 1.5 V.
+     - Open. Not built.
    * - R8
      - A stage 2 shifted the wrong way makes VOUT1 − VOUT2 negative.
      - serious
-     - Not built yet. Stage 2's ratioed pair shifts toward higher V_B, and a
-       negative peak prints 100.
-     - Open: a measure test in which a negative derivative fails.
+     - Stage 2's ratioed pair shifts toward higher V_B, and a negative peak
+       prints 100.
+     - A measure test in which a negative derivative fails.
+     - Open. Not built.
    * - R9
      - Stages that write into committed paths let the rebuilt check compare a
        file with itself.
      - serious
      - Every stage of awagm writes only under ``build/``. The committed
        netlist and bench of the stage are copies that ``make views`` makes.
-     - The rebuilt check of ``signoff run`` holds both copies equal to the
-       built files, and it passed in every run of ``.ci/run``. Open: the two
-       mis-sizing faults.
+     - The rebuilt check of ``signoff run``, and the two mis-sizing faults of
+       the cell.
+     - Open. The rebuilt check passes in every run of ``.ci/run``. The
+       cell's mis-sizing faults are not written. The stage's planted
+       reference mis-sizing takes the same route, a patch of the design file
+       rebuilt by ``make design`` (Sigmoid stage, section 4.5).
    * - R10
      - Compare passes a NaN ratio and misreads the extracted netlist.
      - serious
-     - Not built yet. A ratio that is not finite and positive, or an
-       unmatched device, is a miss.
-     - Open: compare tests for NaN, zero, unmatched and split devices.
+     - A ratio that is not finite and positive, or an unmatched device, is a
+       miss.
+     - Compare tests for NaN, zero, unmatched and split devices.
+     - Open. Not built.
    * - S1
      - Mismatch between the two stages can reverse the derivative, and no
        row or budget sees it.
      - serious
-     - Not built yet. The budget of the whole cell gets terms for the offset
-       and the gain mismatch between the stages, and derivative_error and
-       snr are held at 3σ over 40 mismatch samples.
-     - The stage bench over 40 samples (section 3) gives the measures for
-       one stage. Open: the rows of the whole cell over mismatch.
+     - The budget of the whole cell gets terms for the offset and the gain
+       mismatch between the stages, and derivative_error and snr are held at
+       3σ over 40 mismatch samples.
+     - The rows derivative_mismatch and snr_mismatch, and the matching
+       study's recorded attempts.
+     - Open. Section 2 gives the measures of one stage.
    * - S2
      - The bandwidth of VOUT1 − VOUT2 is taken where its low-frequency
        transfer from IIN is zero, so the row passes on a slow cell.
      - serious
-     - Not built yet. At the input of the derivative peak the noise bench
-       takes the −3 dB frequency of VOUT1 over IIN and of VOUT2 over IIN
-       apart, and reports the lower one.
-     - The run of section 4 shows the case. Open: the noise bench.
+     - At the input of the derivative peak the noise bench takes the −3 dB
+       frequency of VOUT1 over IIN and of VOUT2 over IIN apart, and reports
+       the lower one.
+     - The noise bench, and a measure test with two outputs of known poles
+       in both orders.
+     - Open. Section 3 shows the case.
 
-3. Stage over mismatch
+2. Stage over mismatch
 ======================
 
-The stage bench was run on the extracted ``sigmoid_stage`` at tt over 40
-mismatch samples with
-``signoff sim signoff/sigmoid_neuron.toml stage --corner tt --samples 40``.
-Its figures are given in the table below.
+One stage's offset and output current over 40 mismatch samples are given in
+Sigmoid stage, section 4.3. Two such stages differ in offset by √2 times the
+1σ of one, 1.6 mV at 1σ and 4.8 mV at 3σ, against a ΔV of about 7.7 mV, so
+the derivative keeps its sign at 3σ only by that margin. The full output
+current varies by 5.7 % at 1σ, from the tail mirror and the output mirror
+together. Two stages then differ in gain by about 8 % at 1σ, while the
+derivative peak is only about 5.5 % of the swing, so case S1 holds for this
+first cut. The gain mismatch between the stages is the larger term, and the
+sizing of the output mirrors and any sharing of currents between the stages
+is left to the study.
 
-=================  =========  ==========  ===================
-Figure             Mean       1σ          Range of 40 samples
-=================  =========  ==========  ===================
-offset_mv          1.36 mV    1.12 mV     −1.21 to 4.05 mV
-iout_max_ua        3.97 µA    0.225 µA    3.55 to 4.56 µA
-=================  =========  ==========  ===================
-
-The offset of one stage is within the pair offset budget of 2 mV, and the
-stage_offset row holds it there. Two such stages differ by 1.6 mV at 1σ and
-4.8 mV at 3σ, against a ΔV of about 7.7 mV, so the derivative keeps its sign
-at 3σ only by that margin. The full output current varies by 5.7 % at 1σ,
-from the tail mirror and the output mirror together, which this run does
-not separate. Two stages then differ
-in gain by about 8 % at 1σ, while the derivative peak is only about 5.5 % of
-the swing, so case S1 holds for this first cut. The gain mismatch between
-the stages is the larger term, and the sizing of the output mirrors and any
-sharing of currents between the stages is left to the study.
-
-4. Bandwidth at the derivative peak
+3. Bandwidth at the derivative peak
 ===================================
 
 Case S2 was run with ``ngspice -b doc/runs/second_review_bandwidth.sp``
