@@ -2,7 +2,7 @@
 # test_netlist.py    schematic netlist writer
 # ----------------------------------------------------------------------------
 
-from awagm import netlist
+from awagm import netlist, samples
 
 
 def device_lines(text):
@@ -56,4 +56,10 @@ def test_samples_cover_every_flavour_with_their_own_nets(kit):
     for model in ("nfet_01v8 ", "nfet_01v8_lvt", "pfet_01v8 ", "pfet_01v8_lvt"):
         assert f"sky130_fd_pr__{model}" in text
     assert ".subckt primitive_samples VDD VSS N1_D N1_G N1_S" in text
-    assert "XP2_4" not in text and "Xp2_4          P2_D P2_G P2_S VDD" in text
+
+    # every sample as one instance a finger, on its own nets
+    assert len(device_lines(text)) == sum(device.fingers for device in samples.devices())
+    p2 = instances(text, "p2")
+    assert [words[0] for words in p2] == ["Xp2_1", "Xp2_2", "Xp2_3", "Xp2_4"]
+    for words in p2:
+        assert words[1:] == ["P2_D", "P2_G", "P2_S", "VDD", "sky130_fd_pr__pfet_01v8", "w=2", "l=1"]
