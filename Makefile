@@ -7,10 +7,12 @@ VENV     = build/venv
 AWAGM    = $(VENV)/bin/awagm
 DESIGN   = design/sigmoid_neuron.toml
 SOURCES  = $(wildcard awagm/*.py awagm/layout/*.py) pyproject.toml
+LIMITS   = signoff/sigmoid_neuron.limits.toml
+TABLES   = build/tables/built
 
-.PHONY: design install netlist layout views test clean
+.PHONY: design install tables plots netlist layout views test clean
 
-design: netlist layout
+design: tables plots netlist layout
 
 # package in a venv that sees the system's klayout and numpy
 install: $(VENV)/installed
@@ -19,6 +21,16 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# every flavour at every corner of the limits file
+tables: $(TABLES)
+
+$(TABLES): awagm/tables.py $(LIMITS) $(VENV)/installed
+	$(AWAGM) tables --limits $(LIMITS)
+	touch $@
+
+plots: tables
+	$(AWAGM) plots
 
 netlist: install
 	$(AWAGM) --design $(DESIGN) netlist

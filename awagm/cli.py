@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from awagm import design, kit, netlist
+from awagm import design, kit, netlist, plots, tables
 from awagm.layout import placement
 from awagm.layout import samples as samples_layout
 from awagm.layout import stage as stage_layout
@@ -20,10 +20,33 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist", help="write the schematic netlists and benches")
     commands.add_parser("layout", help="draw the layouts")
+    table = commands.add_parser("tables", help="build the gm/ID tables")
+    table.add_argument("--device", action="append", choices=sorted(kit.FLAVOURS), help="flavour (repeatable)")
+    table.add_argument("--corner", action="append", help="corner of the limits file (repeatable)")
+    table.add_argument("--limits", default=tables.LIMITS, help="limits file that names the corners")
+    table.add_argument("--workers", type=int, help="ngspice processes at once (default: usable cores)")
+    commands.add_parser("plots", help="draw the gm/ID plots from the tables")
     arguments = parser.parse_args(argv)
 
     try:
         loaded = kit.load()
+
+        # tables and their plots
+        if arguments.command == "tables":
+            corners = tables.read_corners(arguments.limits)
+            unknown = sorted(set(arguments.corner or []) - set(corners))
+            if unknown:
+                raise tables.TablesError(f"no corner {', '.join(unknown)} in {arguments.limits}; "
+                                         f"known: {', '.join(corners)}")
+            chosen = {name: corners[name] for name in corners if name in (arguments.corner or corners)}
+            tables.build(arguments.device or list(kit.FLAVOURS), chosen, loaded, f"{arguments.build}/tables",
+                         arguments.workers)
+            return 0
+        if arguments.command == "plots":
+            for path in plots.write(f"{arguments.build}/tables", f"{arguments.build}/plots"):
+                print(f"awagm plots: wrote {path}")
+            return 0
+
         stage = design.load_stage(arguments.design, loaded)
 
         # schematic
@@ -39,7 +62,7 @@ def main(argv=None):
             print(f"awagm layout: wrote {path}")
             path = samples_layout.write(f"{arguments.build}/gds", loaded)
             print(f"awagm layout: wrote {path}")
-    except (design.DesignError, kit.KitError, placement.LayoutError) as error:
+    except (design.DesignError, kit.KitError, placement.LayoutError, tables.TablesError) as error:
         print(f"awagm {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

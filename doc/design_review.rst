@@ -76,9 +76,11 @@ finding is closed once all of those exist, and each open finding is an
    * - R7
      - The tables' 100 mV VDS step and 0.9 V VSB limit cannot describe R_AB.
      - serious
-     - A triode grid for the flavours of R_AB.
+     - A triode grid, VDS from −0.3 to +0.3 V in 10 mV steps and VSB to
+       1.8 V, for all four 1.8 V flavours (gm/ID tables, section 2).
      - A table test at a negative VDS and at VSB 1.5 V.
-     - Open. Not built.
+     - Closed. The triode tests of tests/test_tables.py hold ID, gm and gds
+       within 1 % of direct ngspice runs (gm/ID tables, section 5).
    * - R8
      - A stage 2 shifted the wrong way makes VOUT1 − VOUT2 negative.
      - serious
