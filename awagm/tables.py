@@ -307,9 +307,8 @@ def sweep(plot, flavour, count, drain_axis, kit, source):
     return arrays
 
 
-def intrinsic_to_terminal(arrays, flavour, kit):
+def intrinsic_to_terminal(arrays):
     """Drain current and capacitances as a designer reads them."""
-    sign = -1 if kit.is_pmos(flavour) else 1
 
     # The model reports capacitances without overlap, and cgs, cgd as dQg/dV.
     return {
@@ -321,7 +320,7 @@ def intrinsic_to_terminal(arrays, flavour, kit):
         "cgs": -arrays["cgs"] + arrays["cgso"],
         "cgd": -arrays["cgd"] + arrays["cgdo"],
         "cdd": arrays["cdd"] + arrays["cgdo"] + arrays["capbd"],
-        "vth": sign * arrays["vth"],
+        "vth": arrays["vth"],
     }
 
 
@@ -396,8 +395,7 @@ def assemble(flavour, corner, settings, raw, kit, source):
     shape = (len(grid_lengths), len(VSB))
 
     resistances = read_series(raw["log"], flavour, source)
-    main = series(intrinsic_to_terminal(sweep(raw["main"][0], flavour, count, VDS, kit, source), flavour, kit),
-                  resistances)
+    main = series(intrinsic_to_terminal(sweep(raw["main"][0], flavour, count, VDS, kit, source)), resistances)
     triode = series(reverse_mode(sweep(raw["triode"][0], flavour, count, TRIODE_VDS, kit, source), TRIODE_VDS),
                     resistances)
     noisy = noise(raw["noise"], flavour, count, kit, source)
@@ -492,7 +490,11 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def build(flavours, corners, kit, root=TABLES, count=None, report=print):
+def report_line(line):
+    print(line, flush=True)
+
+
+def build(flavours, corners, kit, root=TABLES, count=None, report=report_line):
     jobs = [(flavour, corner, settings) for flavour in flavours for corner, settings in corners.items()]
     count = count or workers()
     processes = set()

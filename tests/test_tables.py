@@ -76,7 +76,8 @@ def direct(folder, kit, flavour, settings, vgs, vds, vsb, length):
         "set numdgt=12",
         "op",
         f"let id = {sign} * i(vd)",
-        "print id",
+        f"let vth = abs(@m.x1.m{model}[vth])",
+        "print id vth",
         *steps,
         ".endc",
         ".end",
@@ -85,7 +86,7 @@ def direct(folder, kit, flavour, settings, vgs, vds, vsb, length):
     values = run_ngspice(folder, text)
 
     # ngspice's i(vd) is the current out of the drain
-    result = {"id": -values["id"]}
+    result = {"id": -values["id"], "vth": values["vth"]}
     for name in ("gm", "gds", "gmb"):
         result[name] = -(values[f"{name}_high"] - values[f"{name}_low"]) / DELTA
     return result
@@ -157,9 +158,15 @@ POINTS = {
 def test_lookup_matches_direct_operating_point(built, corners, kit, tmp_path, flavour):
     point = POINTS[flavour]
     measured = direct(tmp_path, kit, flavour, corners["tt"], **point)
-    for quantity in ("id", "gm", "gds", "gmb"):
+    for quantity in ("id", "gm", "gds", "gmb", "vth"):
         value = tables.lookup(flavour, "tt", quantity, tables=built, **point)
         assert value == pytest.approx(measured[quantity], rel=0.01), quantity
+
+
+@pytest.mark.parametrize("flavour", sorted(POINTS))
+def test_threshold_is_a_positive_magnitude(built, flavour):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert tables.lookup(flavour, corner, "vth", vgs=0.9, vds=0.9, length=1.0, tables=built) > 0.1
 
 
 @pytest.mark.parametrize("flavour", ("nfet_01v8_lvt", "pfet_01v8"))
