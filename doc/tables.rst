@@ -120,7 +120,7 @@ micrometres that carries a drain current at a bias.
 
 The lookup was compared with direct ngspice runs of one finger at the same
 bias, by ``build/venv/bin/python doc/runs/tables_agreement.py`` on the
-tables of commit 680ef09. The derivatives of the direct runs are central
+tables of commit 9fcc846. The derivatives of the direct runs are central
 differences of the drain current over 0.1 mV. The ratios of lookup to
 direct run are given in the table below. The first four points lie between
 grid points in VGS, VDS and VSB, and the last four lie on the triode grid.
