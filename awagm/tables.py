@@ -479,8 +479,11 @@ def build_one(flavour, corner, settings, kit, root, processes):
     # write whole or not at all
     target.parent.mkdir(parents=True, exist_ok=True)
     partial = target.with_name(f".{target.stem}.partial.npz")
-    np.savez(partial, **table)
-    os.replace(partial, target)
+    try:
+        np.savez(partial, **table)
+        os.replace(partial, target)
+    finally:
+        partial.unlink(missing_ok=True)
     for name in ("main", "triode", "noise"):
         (work / f"{name}.raw").unlink()
     return target
