@@ -40,10 +40,13 @@ layout: install
 
 # committed copies of the small views
 views: design
-	mkdir -p cells/sigmoid_stage cells/primitive_samples
+	mkdir -p cells/sigmoid_stage cells/sigmoid_neuron cells/primitive_samples
 	cp build/netlist/sigmoid_stage.spice cells/sigmoid_stage/sigmoid_stage.spice
+	cp build/netlist/sigmoid_neuron.spice cells/sigmoid_neuron/sigmoid_neuron.spice
 	cp build/netlist/primitive_samples.spice cells/primitive_samples/primitive_samples.spice
 	cp build/benches/sigmoid_stage_dc.sp benches/sigmoid_stage_dc.sp
+	cp build/benches/dc.sp benches/dc.sp
+	cp build/benches/noise.sp benches/noise.sp
 
 test: design
 	$(VENV)/bin/python -m pytest -q tests

@@ -47,14 +47,15 @@ def main(argv=None):
                 print(f"awagm plots: wrote {path}")
             return 0
 
-        stage = design.load_stage(arguments.design, loaded)
+        neuron = design.load_neuron(arguments.design, loaded)
+        stage = neuron.stage
 
         # schematic
         if arguments.command == "netlist":
-            for path in netlist.write(stage, arguments.design, f"{arguments.build}/netlist", loaded):
+            for path in netlist.write(neuron, arguments.design, f"{arguments.build}/netlist", loaded):
                 print(f"awagm netlist: wrote {path}")
-            path = netlist.write_benches(stage, arguments.design, f"{arguments.build}/benches")
-            print(f"awagm netlist: wrote {path}")
+            for path in netlist.write_benches(neuron, arguments.design, f"{arguments.build}/benches"):
+                print(f"awagm netlist: wrote {path}")
 
         # layout
         elif arguments.command == "layout":

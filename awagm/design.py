@@ -2,8 +2,9 @@
 # design.py    sizing input and topology of the sigmoid stage
 # ----------------------------------------------------------------------------
 
+import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from awagm import kit as kits
@@ -114,10 +115,10 @@ def _table(data, key, where, name):
     return data[key]
 
 
-def _device(table, name, drain, gate, source, body, path, kit):
-    where = f"{path} [stage.{name}]"
-    entry = _table(table, name, f"{path} [stage]", f"stage.{name}")
-    allowed = set(DEVICE_KEYS) | ({"ratio"} if name in MATCHED else set())
+def _device(table, name, drain, gate, source, body, path, kit, section="stage"):
+    where = f"{path} [{section}.{name}]"
+    entry = _table(table, name, f"{path} [{section}]", f"{section}.{name}")
+    allowed = set(DEVICE_KEYS) | ({"ratio"} if section == "stage" and name in MATCHED else set())
     unknown = sorted(set(entry) - allowed)
     if unknown:
         raise DesignError(f"{where}: unknown key {unknown[0]!r}")
@@ -192,3 +193,164 @@ def load_stage(path, kit):
     # matched devices
     _check_matched(stage, table, path)
     return stage
+
+
+# ----------------------------------------------------------------------------
+# Gain settings
+# ----------------------------------------------------------------------------
+
+LADDER_LIMIT = 16
+
+
+@dataclass(frozen=True)
+class Setting:
+    name: str
+    vn: float           # V
+    vp: float           # V
+
+
+def _setting(value, name, where):
+    if (not isinstance(value, list) or len(value) != 2
+            or any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in value)):
+        raise DesignError(f"{where}: {name} = {value!r} is not a pair of gate voltages [VN, VP]")
+    vn, vp = (float(item) for item in value)
+    if not (0.0 <= vn <= SUPPLY and 0.0 <= vp <= SUPPLY):
+        raise DesignError(f"{where}: {name} = {value!r} lies outside 0 to {SUPPLY:g} V")
+    return Setting(name, vn, vp)
+
+
+def load_gain(path):
+    """Gain settings in the benches' order: lowest, nominal, then the ladder."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"no design file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from error
+    where = f"{path} [gain]"
+    table = _table(data, "gain", str(path), "gain")
+    unknown = sorted(set(table) - {"lowest", "nominal", "ladder", "reason"})
+    if unknown:
+        raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+    for key in ("lowest", "nominal", "ladder"):
+        if key not in table:
+            raise DesignError(f"{where}: missing key {key!r}")
+
+    # The lowest gain has both devices of R_AB fully on.
+    lowest = _setting(table["lowest"], "lowest", where)
+    if (lowest.vn, lowest.vp) != (SUPPLY, 0.0):
+        raise DesignError(f"{where}: lowest = [{lowest.vn:g}, {lowest.vp:g}] must be [{SUPPLY:g}, 0]")
+    ladder = table["ladder"]
+    if not isinstance(ladder, list) or not 1 <= len(ladder) <= LADDER_LIMIT:
+        raise DesignError(f"{where}: ladder must hold 1 to {LADDER_LIMIT} settings")
+    settings = [lowest, _setting(table["nominal"], "nominal", where)]
+    settings += [_setting(value, f"ladder{step:02d}", where) for step, value in enumerate(ladder, 1)]
+    return tuple(settings)
+
+
+# ----------------------------------------------------------------------------
+# Whole cell
+# ----------------------------------------------------------------------------
+
+NEURON_PORTS = ("VDD", "VSS", "IIN", "VREF1", "VN", "VP", "VREF2", "IBIAS", "VOUT1", "VOUT2")
+
+# device    drain  gate  source   body
+RAB_DEVICES = (
+    ("rab_n", "IIN", "VN", "VREF1", "VSS"),
+    ("rab_p", "IIN", "VP", "VREF1", "VDD"),
+)
+
+# [neuron] key          kind   lowest  highest
+NEURON_KEYS = {
+    "vref1":                (float, 0.0, SUPPLY),
+    "vref2":                (float, 0.0, SUPPLY),
+    "stage2_input_fingers": (int,   0,   None),
+}
+RESISTOR_KEYS = ("model", "l", "reason")
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    kind: str
+    length: float       # um
+    first: str
+    second: str
+    body: str
+
+
+@dataclass(frozen=True)
+class Neuron:
+    stage: Stage
+    vref1: float
+    vref2: float
+    stage2_input_fingers: int
+    devices: tuple
+    resistors: tuple
+    settings: tuple
+
+    @property
+    def step(self):
+        """Normalised step d = ln K of the ratioed stage-2 pair."""
+        reference = self.stage.device("reference")
+        return math.log(reference.total_width / (self.stage2_input_fingers * reference.width))
+
+
+def _stage_copy(stage, number, input_fingers):
+    """One stage's devices on the cell's nets, the bias device left to the cell."""
+    nets = {"VIN": "IIN", "VREF": "VREF2", "VOUT": f"VOUT{number}", "TAIL": f"TAIL{number}",
+            "X1": f"X{number}1", "X2": f"X{number}2"}
+    devices = []
+    for device in stage.devices:
+        if device.name == "bias":
+            continue
+        fingers = input_fingers if device.name == "input" else device.fingers
+        devices.append(replace(device, name=f"s{number}_{device.name}", fingers=fingers,
+                               **{terminal: nets.get(getattr(device, terminal), getattr(device, terminal))
+                                  for terminal in ("drain", "gate", "source", "body")}))
+    return devices
+
+
+def load_neuron(path, kit):
+    stage = load_stage(path, kit)
+    path = Path(path)
+    data = tomllib.loads(path.read_text())
+    where = f"{path} [neuron]"
+    table = _table(data, "neuron", str(path), "neuron")
+    known = set(NEURON_KEYS) | {"reason", "load"} | {row[0] for row in RAB_DEVICES}
+    unknown = sorted(set(table) - known)
+    if unknown:
+        raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+    values = {key: _number(table, key, where, kind, lowest, highest)
+              for key, (kind, lowest, highest) in NEURON_KEYS.items()}
+
+    # The ratioed pair shifts stage 2 toward higher V_B only with fewer input fingers.
+    reference = stage.device("reference")
+    if values["stage2_input_fingers"] >= reference.fingers:
+        raise DesignError(f"{where}: stage2_input_fingers = {values['stage2_input_fingers']} must be below "
+                          f"the reference's {reference.fingers}, so that stage 2 switches at a higher V_B")
+
+    # R_AB
+    rab = [_device(table, *row, path, kit, section="neuron") for row in RAB_DEVICES]
+
+    # output loads, one a stage
+    load = _table(table, "load", where, "neuron.load")
+    unknown = sorted(set(load) - set(RESISTOR_KEYS))
+    if unknown:
+        raise DesignError(f"{where}.load: unknown key {unknown[0]!r}")
+    kind = load.get("model")
+    if not isinstance(kind, str):
+        raise DesignError(f"{where}.load: model = {kind!r} is not a resistor name")
+    try:
+        kit.resistor(kind)
+    except kits.KitError as error:
+        raise DesignError(f"{where}.load: {error}") from error
+    length = _number(load, "l", f"{where}.load")
+    resistors = tuple(Resistor(f"load{number}", kind, length, f"VOUT{number}", "VSS", "VSS") for number in (1, 2))
+
+    bias = stage.device("bias")
+    devices = (tuple(rab) + (bias,) + tuple(_stage_copy(stage, 1, reference.fingers))
+               + tuple(_stage_copy(stage, 2, values["stage2_input_fingers"])))
+    return Neuron(stage=stage, devices=devices, resistors=resistors, settings=load_gain(path), **values)
+

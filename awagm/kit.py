@@ -19,6 +19,13 @@ FLAVOURS = {
     "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
 }
 
+# poly resistors by their fixed width, lengths in um
+RESISTORS = {
+    "res_xhigh_po_0p35": "sky130_fd_pr__res_xhigh_po_0p35",
+    "res_xhigh_po_0p69": "sky130_fd_pr__res_xhigh_po_0p69",
+    "res_xhigh_po_1p41": "sky130_fd_pr__res_xhigh_po_1p41",
+}
+
 # smallest drawn sizes with a model, in um
 MINIMUM_LENGTH = {
     "nfet_01v8":     0.15,
@@ -67,6 +74,11 @@ class Kit:
         if flavour not in FLAVOURS:
             raise KitError(f"{self.name} has no device flavour {flavour!r}; known: {', '.join(FLAVOURS)}")
         return FLAVOURS[flavour]
+
+    def resistor(self, kind):
+        if kind not in RESISTORS:
+            raise KitError(f"{self.name} has no resistor {kind!r}; known: {', '.join(RESISTORS)}")
+        return RESISTORS[kind]
 
     def is_pmos(self, flavour):
         self.model(flavour)

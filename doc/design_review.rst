@@ -56,7 +56,10 @@ finding is closed once all of those exist, and each open finding is an
        process.
      - Measure tests for an unbounded A and a narrow transition, and
        gain_ratio at every corner.
-     - Open. Not built.
+     - Closed. The ladder of 12 settings runs in one ngspice process, and
+       tests/test_measure.py holds both cases. gain_ratio is measured at
+       every corner on the schematic and misses at three (Benches, section
+       5), an open row of its own.
    * - R5
      - With the kit's real noise the SNR is 35.5 dB at ff_hot.
      - blocker
@@ -87,7 +90,8 @@ finding is closed once all of those exist, and each open finding is an
      - Stage 2's ratioed pair shifts toward higher V_B, and a negative peak
        prints 100.
      - A measure test in which a negative derivative fails.
-     - Open. Not built.
+     - Closed. tests/test_measure.py fails a derivative of the wrong sign
+       in the derivative error and in the snr.
    * - R9
      - Stages that write into committed paths let the rebuilt check compare a
        file with itself.
@@ -126,7 +130,8 @@ finding is closed once all of those exist, and each open finding is an
        the lower one.
      - The noise bench, and a measure test with two outputs of known poles
        in both orders.
-     - Open. Section 3 shows the case.
+     - Closed. The noise bench prints bandwidth_mhz so (Benches, section
+       3), and tests/test_measure.py holds the case in both orders.
 
 2. Stage over mismatch
 ======================

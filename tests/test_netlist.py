@@ -2,7 +2,7 @@
 # test_netlist.py    schematic netlist writer
 # ----------------------------------------------------------------------------
 
-from awagm import netlist, samples
+from awagm import design, netlist, samples
 
 
 def device_lines(text):
@@ -44,10 +44,12 @@ def test_no_finger_count_or_multiplier(kit, good_stage):
     assert not any(word.startswith(("m=", "nf=")) for word in words)
 
 
-def test_write_goes_under_the_given_folder(kit, good_stage, tmp_path):
-    stage_path, samples_path = netlist.write(good_stage, "case", tmp_path / "netlist", kit)
+def test_write_goes_under_the_given_folder(kit, cases, tmp_path):
+    neuron = design.load_neuron(cases / "neuron_good.toml", kit)
+    stage_path, neuron_path, samples_path = netlist.write(neuron, "case", tmp_path / "netlist", kit)
     assert stage_path == tmp_path / "netlist" / "sigmoid_stage.spice"
-    assert stage_path.read_text() == netlist.stage_netlist(good_stage, "case", kit)
+    assert stage_path.read_text() == netlist.stage_netlist(neuron.stage, "case", kit)
+    assert neuron_path.read_text() == netlist.neuron_netlist(neuron, "case", kit)
     assert samples_path == tmp_path / "netlist" / "primitive_samples.spice"
 
 

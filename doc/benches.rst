@@ -1,0 +1,176 @@
+=======================
+Benches of the neuron
+=======================
+
+1. Description
+==============
+
+Two ngspice benches measure the whole cell ``sigmoid_neuron``. The dc bench
+sweeps IIN at every gain setting, and the noise bench adds the output noise
+and the bandwidth at the input of the derivative peak. ``awagm netlist``
+writes both from ``design/sigmoid_neuron.toml`` into ``build/benches/``, and
+``signoff`` runs ``awagm.measure`` after each run of a bench to print its
+figures. Committed copies sit in ``benches/``, held equal to the built ones
+by the rebuilt check.
+
+The cell measured here is the first cut of the whole neuron, built from the
+stage's hand sizes. R_AB is one nfet_01v8_lvt finger of W/L 1/4 beside four
+pfet_01v8_lvt fingers of W/L 1/4, between IIN and VREF1. Both stages share
+one bias diode and mirror four times its 1 µA into their tails. Stage 2
+has 13 input fingers against 16 reference fingers, so K is 16/13 and
+d = ln K is 0.21. Each stage's output mirror drives a 79.3 µm
+res_xhigh_po_0p69 resistor to VSS, about 250 kΩ at tt.
+
+2. Bench set-up
+===============
+
+Both benches feed the cell as given in the table below. All sources are
+ideal, as the benches are not part of the cell.
+
+=========  =====================================================
+Pin        Source
+=========  =====================================================
+VDD        the corner's supply, ``{vdd}``
+VREF1      0.80 V
+VREF2      0.80 V
+VN, VP     the gain setting, changed with ``alter`` between sweeps
+IBIAS      1 µA from VDD into the pin
+IIN        current into the pin, −5 to +5 µA in 0.05 µA steps
+=========  =====================================================
+
+The gain settings are fixed in ``design/sigmoid_neuron.toml``. The lowest
+gain has VN = 1.8 V and VP = 0, the nominal setting VN = 1.70 V and
+VP = 0.10 V, and a ladder of 12 settings moves both gates toward mid-rail in
+30 mV steps, to VN = 1.44 V and VP = 0.36 V. Each bench runs all 14 settings
+in one ngspice process and writes one file a setting into its run folder.
+
+The noise bench finds the peak of D = VOUT1 − VOUT2 in each setting's
+sweep, sets IIN there, and runs a noise analysis of v(VOUT1, VOUT2) from
+1 kHz to 1 MHz at 20 points a decade and an ac analysis from 1 kHz to 1 GHz.
+
+3. Figures
+==========
+
+The figures of the dc bench are defined in the table below. Each is printed
+once a run as ``name = number``.
+
+=========================  ====================================================
+Figure                     Definition
+=========================  ====================================================
+sigmoid_error_pct          VOUT1 fitted to V0 + S/(1 + exp(−A(IIN − I0))) by
+                           least squares. The largest residual over the sweep
+                           in percent of S, the largest over the lowest,
+                           nominal and highest settings.
+derivative_error_pct       D against k·dVOUT1_fit/dIIN, with k > 0 fitted by
+                           linear least squares and no shift. The largest
+                           deviation in percent of the largest k·dVOUT1/dIIN,
+                           the largest over the same three settings.
+gain_ratio                 A at the highest setting over A at the lowest.
+midpoint_shift_ua          I0 at the lowest setting, less the design value of
+                           0 µA.
+supply_ua                  the largest current from the VDD source over every
+                           sweep, IBIAS included.
+=========================  ====================================================
+
+The highest setting is the last ladder step, counted up from the first,
+before which every step holds sigmoid_error and derivative_error within
+their rows. When the first step already fails, the highest setting is the
+lowest. The value at each of the three settings is printed as well, as
+``sigmoid_error_pct_lowest`` and so on, with ``gain_a_lowest``,
+``gain_a_highest`` in 1/µA and ``highest_step``. The two errors at the
+ladder step just beyond the highest are printed as
+``sigmoid_error_pct_beyond`` and ``derivative_error_pct_beyond``, and are
+left out when the highest is the last step.
+
+The figures of the noise bench are defined in the table below. The noise
+bench finds its highest setting from its own sweeps by the same rule.
+
+=========================  ====================================================
+Figure                     Definition
+=========================  ====================================================
+snr_db                     20·log10 of the peak of D over the rms noise of
+                           v(VOUT1, VOUT2) from 1 kHz to 1 MHz, the least over
+                           the lowest, nominal and highest settings.
+bandwidth_mhz              the −3 dB frequencies of VOUT1 over IIN and of VOUT2
+                           over IIN, each against its value at 1 kHz, the lower
+                           of the two, the least over the same three settings.
+=========================  ====================================================
+
+The transfer to VOUT1 − VOUT2 is near zero at the derivative peak, so the
+bandwidth is taken from the two outputs apart.
+
+4. Special cases
+================
+
+A setting prints a sigmoid error of 100 when its fitted 10 to 90 %
+transition, I0 ± ln 9/A, does not lie inside the sweep, when its A reaches
+the fit's bound of 2000/µA, when its transition is narrower than four sweep
+steps, or when its output does not rise. Its derivative error is then 100
+as well. A derivative error of 100 is also printed when the extreme of D
+with the largest magnitude is negative or when k comes out negative.
+
+A setting whose D runs against the slope of the fitted sigmoid, or whose
+peak is not positive, prints an snr of −100 dB. A gain difference between
+the stages that leaves a negative step at the top of the sweep larger than
+the peak does not count as such, since the derivative error holds it.
+
+The script prints no figure at all and exits non-zero when a file is
+missing, a line cannot be read, a value is not finite, the sweep does not
+follow its grid, the noise bench's integrated noise differs by more than 2 %
+from the spectrum integrated again by the script, or an output does not
+fall by 3 dB up to 1 GHz.
+
+5. First figures on the schematic
+=================================
+
+The figures below are those of the first cut on its schematic, made by
+``signoff sim signoff/sigmoid_neuron.toml dc --schematic`` and ``signoff sim
+signoff/sigmoid_neuron.toml noise --schematic`` on the design of the commit
+that added this document. Figures outside their rows are marked with an
+asterisk.
+
+===========  =========  ==========  =======  ===========  ========  =======  =========
+Corner       Sigmoid    Derivative  Gain     Midpoint     Supply    SNR      Bandwidth
+             error (%)  error (%)   ratio    shift (µA)   (µA)      (dB)     (MHz)
+===========  =========  ==========  =======  ===========  ========  =======  =========
+tt           1.21       7.39        2.16*    −0.028       17.09     38.52*   4.84
+ss_cold      1.61       12.98*      1.11*    0.010        16.92     38.28*   6.33
+ff_hot       1.83       8.10*       4.26     −0.069       17.23     38.70*   2.80
+sf           1.25       7.50        1.45*    0.001        17.37     38.53*   6.38
+fs           1.53       7.85        4.00     −0.041       16.79     38.70*   2.88
+Limit        at most 4  at most 8   at       −1 to 1      at most   at       at least
+                                    least 4               20        least    1
+                                                                    40
+===========  =========  ==========  =======  ===========  ========  =======  =========
+
+The highest setting is ladder step 6 at tt, 1 at ss_cold, 11 at ff_hot, 4 at
+sf and 9 at fs. The derivative error at ss_cold peaks at the nominal
+setting, while ladder step 1 holds it at 5.8 %, so the nominal setting is
+not yet placed well for that corner.
+
+Over 40 mismatch samples at tt the midpoint shift has a mean of −0.032 µA
+and a σ of 0.032 µA, so the mean ± 3σ spans −0.127 to 0.064 µA, inside
+±1 µA. The derivative error has a mean of 67.6 % and a σ of 36.7 %, and
+only 2 samples hold it within 8 %. The mean + 3σ is 177.7 %. In 6 samples D
+runs against the sigmoid's slope and the snr prints −100 dB. The other 34
+give 38.8 dB on average and 31.0 dB at the least. The mean − 3σ of all 40 is
+−133.0 dB. The difference between the two stages, in offset and in gain,
+causes these misses, and the matching study takes them up. These figures
+come from the same ``signoff sim`` runs for snr and from ``signoff run
+signoff/sigmoid_neuron.toml`` for the dc figures.
+
+6. Run time
+===========
+
+The kit's models run in ngspice's HSPICE compatibility mode, which
+``signoff`` sets for sky130. In that mode Newton from the previous sweep
+point fails at most points once R_AB's devices sit near VDS = 0, and each
+point falls back to gmin stepping, which makes a sweep many times slower.
+The benches set ``.option noopiter``, so that each point goes straight to
+gmin stepping and spends no iterations on a Newton step that fails. A run of
+the dc bench then takes 28 s and one of the noise bench 30 s at tt, measured
+with ``signoff sim`` on one core each.
+
+The cause inside ngspice was not found. The same sweep with an ideal 30 kΩ
+in place of R_AB, or with R_AB alone on ideal sources, needs gmin stepping
+at few points or none.

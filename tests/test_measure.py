@@ -1,0 +1,565 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    bench figures of the neuron on synthetic files
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import expit
+
+from awagm import measure
+
+ROOT    = Path(__file__).parent.parent
+LIMITS  = ROOT / "signoff" / "sigmoid_neuron.limits.toml"
+FORMAT  = Path(__file__).parent / "cases" / "measure"
+CURRENT = measure.SWEEP_FIRST + measure.SWEEP_STEP * np.arange(measure.SWEEP_POINTS)   # uA
+NOISE   = 1e3 * 10 ** (np.arange(measure.NOISE_POINTS) / 20)                           # Hz
+AC      = 1e3 * 10 ** (np.arange(measure.AC_POINTS) / 20)                              # Hz
+
+# as ngspice wrdata writes them
+HEADERS = {
+    "dc":    " i-sweep         vout1           vout2           isupply        ",
+    "noise": " frequency       onoise_spectrum",
+    "ac":    " frequency       gain1           gain2          ",
+    "peak":  " iin             dpeak           onoise_total   ",
+}
+
+DESIGN = """\
+[gain]
+lowest  = [1.8, 0.0]
+nominal = [1.7, 0.1]
+ladder  = [[1.775, 0.025], [1.75, 0.05], [1.725, 0.075]]
+"""
+
+# setting    A, 1/uA
+GAINS = {
+    "lowest":   1.0,
+    "nominal":  2.5,
+    "ladder01": 1.5,
+    "ladder02": 2.5,
+    "ladder03": 4.0,
+}
+LOWEST_MIDPOINT = 0.3      # uA
+SHIFT           = 0.2      # of A (IIN - I0), VOUT2 behind VOUT1
+SUPPLY          = 5.0      # uA
+PEAK            = 0.05     # V
+RMS             = 5e-5     # V, so 60 dB
+POLES           = (5e6, 8e6)   # Hz, VOUT1 and VOUT2
+
+
+# ----------------------------------------------------------------------------
+# Synthetic bench files
+# ----------------------------------------------------------------------------
+
+
+def sigmoid(gain, midpoint=0.0, swing=1.0, offset=0.2, shift=0.0):
+    return offset + swing * expit(gain * (CURRENT - midpoint) - shift)
+
+
+def write(path, kind, *columns):
+    rows = ["".join(f"{value: .8e} " for value in values) for values in zip(*columns)]
+    path.write_text("\n".join([HEADERS[kind]] + rows) + "\n")
+
+
+def write_dc(folder, name, gain, midpoint=0.0, shift=SHIFT, bump=0.0, at=0, supply=SUPPLY):
+    """One setting's sweep; a bump moves both outputs at one point, leaving D alone."""
+    vout1 = sigmoid(gain, midpoint)
+    vout2 = sigmoid(gain, midpoint, shift=shift)
+    vout1[at] += bump
+    vout2[at] += bump
+    write(folder / f"dc_{name}.txt", "dc", CURRENT * 1e-6, vout1, vout2, np.broadcast_to(supply, CURRENT.shape) * 1e-6)
+
+
+def one_pole(pole, frequency=AC):
+    return 1e5 / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def write_noise(folder, name, peak=PEAK, rms=RMS, poles=POLES):
+    density = rms / math.sqrt(NOISE[-1] - NOISE[0])
+    write(folder / f"noise_{name}.txt", "noise", NOISE, np.full(NOISE.shape, density))
+    write(folder / f"ac_{name}.txt", "ac", AC, one_pole(poles[0]), one_pole(poles[1]))
+    write(folder / f"peak_{name}.txt", "peak", [0.0], [peak], [rms])
+
+
+class Bench:
+    """Run folder of good files for both benches, and a call of main that returns the figures."""
+
+    def __init__(self, tmp_path, capsys):
+        self.folder = tmp_path / "run"
+        self.folder.mkdir()
+        self.design = tmp_path / "design.toml"
+        self.design.write_text(DESIGN)
+        self.capsys = capsys
+        for name, gain in GAINS.items():
+            write_dc(self.folder, name, gain, LOWEST_MIDPOINT if name == "lowest" else 0.0)
+            write_noise(self.folder, name)
+
+    def __call__(self, bench, limits=LIMITS):
+        status = measure.main([bench, "--design", str(self.design), "--limits", str(limits)])
+        output = self.capsys.readouterr()
+        figures = {}
+        for line in output.out.splitlines():
+            name, equals, value = line.partition(" = ")
+            assert equals and name not in figures, f"bad or repeated figure line {line!r}"
+            figures[name] = float(value)
+        return status, figures, output
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch, capsys):
+    bench = Bench(tmp_path, capsys)
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench.folder))
+    return bench
+
+
+def fit_error(vout):
+    fit = measure.fit_sigmoid(CURRENT, vout)
+    return fit, measure.sigmoid_error(fit, CURRENT, vout)
+
+
+# ----------------------------------------------------------------------------
+# Sigmoid fit
+# ----------------------------------------------------------------------------
+
+
+def test_fit_recovers_a_logistic():
+    fit, error = fit_error(sigmoid(2.0, midpoint=0.3, swing=0.9, offset=0.25))
+    assert (fit.gain, fit.midpoint, fit.swing, fit.offset) == pytest.approx((2.0, 0.3, 0.9, 0.25), abs=1e-6)
+    assert error == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, last", [(0.02, 0.01), (0.01, 0.02), (-0.02, 0.01), (0.01, -0.02)])
+def test_bump_at_either_end_sets_the_error(first, last):
+    vout = sigmoid(2.0, swing=0.8)
+    vout[0] += first
+    vout[-1] += last
+
+    # The fit takes up a little of a lone point, about 1.5 % at a plateau.
+    _, error = fit_error(vout)
+    assert error == pytest.approx(0.02 / 0.8 * 100, rel=0.03)
+
+
+@pytest.mark.parametrize("end, inside", [(4.99, True), (5.01, False), (-4.99, True), (-5.01, False)])
+def test_transition_at_the_sweep_ends(end, inside):
+    # 10-90 % half width ln 9 / A, placed to end at the given input
+    gain = 2.0
+    midpoint = end - math.copysign(math.log(9) / gain, end)
+    _, error = fit_error(sigmoid(gain, midpoint))
+    assert (error < 1e-3) if inside else (error == measure.FAILED)
+
+
+# At -1.7 uA the fitted A comes out a few parts in 1e16 high, which only the
+# tolerance on the width lets pass.
+@pytest.mark.parametrize("steps, midpoint, passes", [(4.0, 0.013, True), (4.0, -1.7, True), (3.9, 0.013, False)])
+def test_transition_of_four_steps(steps, midpoint, passes):
+    gain = 2 * math.log(9) / (steps * measure.SWEEP_STEP)
+    fit, error = fit_error(sigmoid(gain, midpoint))
+    assert fit.gain == pytest.approx(gain, rel=1e-6)
+    assert (error < 1e-3) if passes else (error == measure.FAILED)
+
+
+def test_step_function_prints_100():
+    fit, error = fit_error(np.where(CURRENT > 0.025, 1.0, 0.0))
+    assert error == measure.FAILED
+    assert fit.failure
+
+
+def test_fit_at_its_bound_prints_100(monkeypatch):
+    # A bound of 20 /uA still allows a transition 4.4 steps wide.
+    monkeypatch.setattr(measure, "GAIN_BOUND", 20.0)
+    fit, error = fit_error(sigmoid(40.0))
+    assert error == measure.FAILED
+    assert "bound" in fit.failure
+    assert not fit.determined
+
+
+@pytest.mark.parametrize("vout", [1.4 - sigmoid(2.0), np.full(CURRENT.shape, 0.7)], ids=["falling", "flat"])
+def test_falling_or_flat_output_prints_100(vout):
+    fit, error = fit_error(vout)
+    assert error == measure.FAILED
+    assert not fit.determined
+
+
+# ----------------------------------------------------------------------------
+# Derivative
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("shift", [0.1, 0.2])
+def test_forward_difference_error_is_19_shift(shift):
+    # D = S (sigma(x) - sigma(x - d)) is the derivative at x - d / 2, whose largest
+    # slope error against the derivative at x is 0.096 d / 0.25 of its peak.
+    vout1 = sigmoid(1.5)
+    fit = measure.fit_sigmoid(CURRENT, vout1)
+    error = measure.derivative_error(fit, CURRENT, vout1 - sigmoid(1.5, shift=shift))
+    assert error == pytest.approx(19.2 * shift, rel=0.1)
+
+
+@pytest.mark.parametrize("first, last", [(0.01, 0.005), (0.005, 0.01)])
+def test_derivative_error_at_either_end(first, last):
+    vout1 = sigmoid(1.5)
+    fit = measure.fit_sigmoid(CURRENT, vout1)
+    difference = vout1 - sigmoid(1.5, shift=0.2)
+    difference[0] += first
+    difference[-1] += last
+
+    # D peaks at sigma(0.1) - sigma(-0.1) = 0.05 V.
+    error = measure.derivative_error(fit, CURRENT, difference)
+    assert error == pytest.approx(0.01 / 0.05 * 100, rel=0.02)
+
+
+def test_negative_derivative_prints_100():
+    # VOUT2 shifted toward lower IIN makes D negative.
+    vout1 = sigmoid(1.5)
+    fit = measure.fit_sigmoid(CURRENT, vout1)
+    assert measure.derivative_error(fit, CURRENT, vout1 - sigmoid(1.5, shift=-0.2)) == measure.FAILED
+
+
+# A spike on a plateau beyond the whole peak, of the other sign, decides the
+# extreme of D but barely moves k.
+@pytest.mark.parametrize("sign", [1, -1], ids=["negative extreme", "negative k"])
+def test_negative_d_prints_100(sign):
+    vout1 = sigmoid(1.5)
+    fit = measure.fit_sigmoid(CURRENT, vout1)
+    difference = sign * (vout1 - sigmoid(1.5, shift=0.2))
+    difference[10] = -sign * 0.06
+    assert measure.derivative_error(fit, CURRENT, difference) == measure.FAILED
+
+
+def test_failed_fit_fails_the_derivative():
+    vout1 = sigmoid(2 * math.log(9) / (3.9 * measure.SWEEP_STEP))
+    fit = measure.fit_sigmoid(CURRENT, vout1)
+    difference = vout1 - sigmoid(fit.gain, shift=0.2)
+    assert measure.sigmoid_error(fit, CURRENT, vout1) == measure.FAILED
+    assert measure.derivative_error(fit, CURRENT, difference) == measure.FAILED
+
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+LIMIT = measure.Limits(sigmoid=4.0, derivative=8.0)
+
+
+@pytest.mark.parametrize("ladder, step", [
+    ([(1, 3), (1, 3), (5, 3), (1, 3)],  2),
+    ([(1, 3), (1, 9), (1, 3), (1, 3)],  1),
+    ([(5, 3), (1, 3), (1, 3)],          0),
+    ([(1, 3), (1, 3), (1, 3)],          3),
+    ([(4, 8), (4.000001, 3)],           1),
+    ([(4, 8), (1, 8.000001)],           1),
+])
+def test_highest_step(ladder, step):
+    assert measure.highest_step(ladder, LIMIT) == step
+
+
+def test_gain_ratio_of_two_settings():
+    lowest = measure.fit_sigmoid(CURRENT, sigmoid(1.5))
+    highest = measure.fit_sigmoid(CURRENT, sigmoid(6.0))
+    assert measure.gain_ratio(highest, lowest, 3) == pytest.approx(4.0, rel=1e-6)
+    assert measure.gain_ratio(lowest, lowest, 0) == 1.0
+
+
+def test_limits_are_read_by_row_name():
+    assert measure.read_limits(LIMITS) == measure.Limits(sigmoid=4.0, derivative=8.0)
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace('name   = "derivative_error"', 'name   = "slope_error"'))
+    with pytest.raises(measure.MeasureError, match="0 \\[\\[spec\\]\\] rows named derivative_error"):
+        measure.read_limits(path)
+
+
+# ----------------------------------------------------------------------------
+# Noise and bandwidth
+# ----------------------------------------------------------------------------
+
+
+def test_snr_of_a_known_peak_and_rms():
+    assert measure.snr_db(0.05, 5e-5) == pytest.approx(60.0)
+    assert measure.snr_db(0.0, 5e-5) == measure.SNR_FAILED
+    assert measure.snr_db(-0.05, 5e-5) == measure.SNR_FAILED
+
+
+@pytest.mark.parametrize("pole", [4.7e5, 3.3e6, 1.23e8])
+def test_one_pole_bandwidth(pole):
+    assert measure.corner_frequency(AC, one_pole(pole), "test") == pytest.approx(pole, rel=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(2e6, 7e6), (7e6, 2e6)])
+def test_bandwidth_is_the_lower_gain(first, second):
+    assert measure.bandwidth_mhz(AC, one_pole(first), one_pole(second), "test") == pytest.approx(2.0, rel=0.005)
+
+
+def test_gain_that_never_falls_is_an_error():
+    with pytest.raises(measure.MeasureError, match="never falls by 3 dB"):
+        measure.corner_frequency(AC, one_pole(2e9), "test")
+
+
+def test_flat_noise_integrates_to_its_rms():
+    density = np.full(NOISE.shape, 1e-8)
+    assert measure.integrated_noise(NOISE, density) == pytest.approx(1e-8 * math.sqrt(1e6 - 1e3), rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Files as ngspice writes them
+# ----------------------------------------------------------------------------
+
+
+def test_ngspice_dc_file_is_read():
+    sweep = measure.read_dc(FORMAT / "dc_format.txt")
+    assert sweep.current[[0, -1]] == pytest.approx([-5.0, 5.0])
+    assert measure.supply([sweep]) == pytest.approx(1.8)
+
+
+def test_ngspice_noise_files_are_read():
+    frequency, density = measure.read_noise(FORMAT / "noise_format.txt")
+    peak = measure.read_peak(FORMAT / "peak_format.txt")
+    assert measure.integrated_noise(frequency, density) == pytest.approx(peak.noise, rel=1e-4)
+
+    # 100 k against 110 k to ground, and 1 pF
+    pole = 1 / (2 * math.pi * (100e3 * 110e3 / 210e3) * 1e-12)
+    frequency, gain1, gain2 = measure.read_ac(FORMAT / "ac_format.txt")
+    assert measure.bandwidth_mhz(frequency, gain1, gain2, "format") == pytest.approx(pole / 1e6, rel=0.005)
+
+
+# ----------------------------------------------------------------------------
+# Dc bench
+# ----------------------------------------------------------------------------
+
+DC_FIGURES = {
+    "sigmoid_error_pct", "derivative_error_pct", "gain_ratio", "midpoint_shift_ua", "supply_ua",
+    "sigmoid_error_pct_lowest", "sigmoid_error_pct_nominal", "sigmoid_error_pct_highest",
+    "derivative_error_pct_lowest", "derivative_error_pct_nominal", "derivative_error_pct_highest",
+    "gain_a_lowest", "gain_a_highest", "highest_step",
+}
+
+
+def test_dc_bench_figures(run):
+    status, figures, output = run("dc")
+    assert status == 0, output.err
+
+    # The last ladder step passes, so no step lies beyond it.
+    assert set(figures) == DC_FIGURES
+    assert figures["highest_step"] == 3
+    assert figures["gain_ratio"] == pytest.approx(GAINS["ladder03"] / GAINS["lowest"], rel=1e-5)
+    assert figures["gain_a_lowest"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["midpoint_shift_ua"] == pytest.approx(LOWEST_MIDPOINT, abs=1e-5)
+    assert figures["supply_ua"] == pytest.approx(SUPPLY)
+    assert figures["sigmoid_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["derivative_error_pct"] == pytest.approx(19.2 * SHIFT, rel=0.1)
+
+
+@pytest.mark.parametrize("broken, failure, step", [
+    ("ladder02", dict(bump=0.05, at=20), 1),
+    ("ladder03", dict(bump=0.05, at=20), 2),
+    ("ladder02", dict(shift=0.6),        1),
+    ("ladder01", dict(shift=0.6),        0),
+])
+def test_highest_setting_stops_at_the_first_failing_step(run, broken, failure, step):
+    write_dc(run.folder, broken, GAINS[broken], **failure)
+    status, figures, output = run("dc")
+    assert status == 0, output.err
+    assert figures["highest_step"] == step
+    highest = measure.ladder_name(step)
+    assert figures["gain_a_highest"] == pytest.approx(GAINS[highest], rel=1e-5)
+    assert figures["gain_ratio"] == pytest.approx(GAINS[highest] / GAINS["lowest"] if step else 1.0, rel=1e-5)
+
+    # the step beyond is the broken one
+    if "bump" in failure:
+        assert figures["sigmoid_error_pct_beyond"] == pytest.approx(5.0, rel=0.03)
+    else:
+        assert figures["derivative_error_pct_beyond"] > 8.0
+
+
+def test_limits_move_the_highest_step(run, tmp_path):
+    # 3.9 % of derivative error at every step fails a limit of 3 %.
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace("max    = 8\n", "max    = 3\n", 1))
+    status, figures, output = run("dc", limits)
+    assert status == 0, output.err
+    assert figures["highest_step"] == 0
+
+
+@pytest.mark.parametrize("role, name", [("lowest", "lowest"), ("nominal", "nominal"), ("highest", "ladder03")])
+def test_largest_error_at_each_setting(run, role, name):
+    write_dc(run.folder, name, GAINS[name], LOWEST_MIDPOINT if name == "lowest" else 0.0,
+             shift=0.3, bump=0.03, at=5)
+    status, figures, output = run("dc")
+    assert status == 0, output.err
+    for figure, value in (("sigmoid_error_pct", 3.0), ("derivative_error_pct", 19.2 * 0.3)):
+        assert figures[figure] == figures[f"{figure}_{role}"] == pytest.approx(value, rel=0.1)
+        others = [figures[f"{figure}_{other}"] for other in measure.ROLES if other != role]
+        assert max(others) < figures[figure] - 1.0
+
+
+@pytest.mark.parametrize("first, last", [(12.5, 11.25), (11.25, 13.75)])
+def test_supply_is_the_largest_of_all_settings(run, first, last):
+    supply = np.full(CURRENT.shape, SUPPLY)
+    write_dc(run.folder, "lowest", GAINS["lowest"], LOWEST_MIDPOINT,
+             supply=np.where(CURRENT == CURRENT[0], first, supply))
+    write_dc(run.folder, "ladder03", GAINS["ladder03"], supply=np.where(CURRENT == CURRENT[-1], last, supply))
+    status, figures, output = run("dc")
+    assert status == 0, output.err
+    assert figures["supply_ua"] == pytest.approx(max(first, last))
+
+
+def test_falling_lowest_setting_prints_the_worst(run):
+    vout = 1.4 - sigmoid(GAINS["lowest"])
+    write(run.folder / "dc_lowest.txt", "dc", CURRENT * 1e-6, vout, vout - 0.01, np.full(CURRENT.shape, SUPPLY * 1e-6))
+    status, figures, output = run("dc")
+    assert status == 0, output.err
+    assert figures["sigmoid_error_pct"] == figures["derivative_error_pct"] == measure.FAILED
+    assert figures["gain_ratio"] == measure.RATIO_FAILED
+    assert figures["midpoint_shift_ua"] == measure.SHIFT_FAILED
+    assert "lowest prints 100: the output falls" in output.err
+
+
+# ----------------------------------------------------------------------------
+# Noise bench
+# ----------------------------------------------------------------------------
+
+NOISE_FIGURES = {
+    "snr_db", "bandwidth_mhz", "snr_db_lowest", "snr_db_nominal", "snr_db_highest",
+    "bandwidth_mhz_lowest", "bandwidth_mhz_nominal", "bandwidth_mhz_highest", "highest_step",
+}
+
+
+def test_noise_bench_figures(run):
+    status, figures, output = run("noise")
+    assert status == 0, output.err
+    assert set(figures) == NOISE_FIGURES
+    assert figures["snr_db"] == pytest.approx(60.0, abs=1e-4)
+    assert figures["bandwidth_mhz"] == pytest.approx(5.0, rel=0.005)
+    assert figures["highest_step"] == 3
+
+
+@pytest.mark.parametrize("noisy, slow", [
+    ("lowest", "ladder03"),
+    ("ladder03", "nominal"),
+    ("nominal", "lowest"),
+])
+def test_least_snr_and_bandwidth_at_different_settings(run, noisy, slow):
+    write_noise(run.folder, noisy, rms=1e-4)
+    write_noise(run.folder, slow, poles=(6e6, 2e6))
+    status, figures, output = run("noise")
+    assert status == 0, output.err
+    role = {"ladder03": "highest"}
+    assert figures["snr_db"] == figures[f"snr_db_{role.get(noisy, noisy)}"] == pytest.approx(20 * math.log10(500))
+    assert figures["bandwidth_mhz"] == figures[f"bandwidth_mhz_{role.get(slow, slow)}"] == pytest.approx(2.0, rel=0.005)
+    assert figures["snr_db"] < 59 and figures["bandwidth_mhz"] < 4.9
+
+
+@pytest.mark.parametrize("shift, peak", [(-SHIFT, -PEAK), (-SHIFT, PEAK), (SHIFT, 0.0)])
+def test_negative_peak_gives_the_worst_snr(run, shift, peak):
+    write_dc(run.folder, "nominal", GAINS["nominal"], shift=shift)
+    write_noise(run.folder, "nominal", peak=peak)
+    status, figures, output = run("noise")
+    assert status == 0, output.err
+    assert figures["snr_db"] == figures["snr_db_nominal"] == measure.SNR_FAILED
+    assert figures["snr_db_lowest"] == pytest.approx(60.0, abs=1e-4)
+
+
+def test_gain_step_at_the_top_keeps_the_peak_snr(run):
+    # stage 2 swings 6 % more, so D ends on a step larger than its peak
+    vout1 = sigmoid(GAINS["nominal"])
+    vout2 = sigmoid(GAINS["nominal"], shift=SHIFT, swing=1.06)
+    write(run.folder / "dc_nominal.txt", "dc", CURRENT * 1e-6, vout1, vout2,
+          np.broadcast_to(SUPPLY, CURRENT.shape) * 1e-6)
+    write_noise(run.folder, "nominal")
+    status, figures, output = run("noise")
+    assert status == 0, output.err
+    assert figures["snr_db_nominal"] == pytest.approx(60.0, abs=1e-4)
+
+    measured = measure.measure(measure.read_dc(run.folder / "dc_nominal.txt"))
+    assert measured.derivative_pct > 8
+
+
+def test_gain_that_never_falls_stops_the_noise_bench(run):
+    write_noise(run.folder, "nominal", poles=(5e6, 2e9))
+    status, figures, output = run("noise")
+    assert status != 0 and output.out == ""
+    assert "ac_nominal.txt gain2: the gain never falls by 3 dB" in output.err
+
+
+# ----------------------------------------------------------------------------
+# Broken run folders
+# ----------------------------------------------------------------------------
+
+
+def replace_line(path, number, change):
+    lines = path.read_text().splitlines()
+    lines[number - 1] = change(lines[number - 1])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def second_word(word):
+    return lambda line: " ".join([line.split()[0], word] + line.split()[2:])
+
+
+def off_grid(line):
+    words = line.split()
+    return " ".join([f"{float(words[0]) + 2e-12: .8e}"] + words[1:])
+
+
+def square_volts(line):
+    return line.replace(f"{RMS:.8e}", f"{RMS ** 2:.8e}")
+
+
+#    case            bench    file                 line  change                                     error after the line
+BREAKS = [
+    ("missing dc",   "dc",    "dc_ladder02.txt",   None, None,                                      "no file"),
+    ("garbled",      "dc",    "dc_nominal.txt",    51,   second_word("-2.6190x762e-01"),            "unparsed line"),
+    ("nan",          "dc",    "dc_nominal.txt",    51,   second_word("nan"),                        "not finite"),
+    ("inf",          "dc",    "dc_lowest.txt",     202,  second_word("inf"),                        "not finite"),
+    ("header",       "dc",    "dc_lowest.txt",     1,    lambda line: line.replace("vout1", "v"),   "header"),
+    ("empty line",   "dc",    "dc_lowest.txt",     100,  lambda line: "",                           "0 columns"),
+    ("5 columns",    "dc",    "dc_lowest.txt",     100,  lambda line: line + " 1.0",                "5 columns"),
+    ("off grid",     "dc",    "dc_lowest.txt",     100,  off_grid,                                  "i-sweep .* off the grid"),
+    ("supply sign",  "dc",    "dc_ladder01.txt",   30,   lambda line: line.replace(" 5.0", "-5.0"), "isupply"),
+    ("noise nan",    "noise", "dc_ladder03.txt",   2,    second_word("NaN"),                        "not finite"),
+    ("missing ac",   "noise", "ac_nominal.txt",    None, None,                                      "no file"),
+    ("noise line",   "noise", "noise_lowest.txt",  10,   second_word("1.0e-08.5"),                  "unparsed line"),
+    ("ac nan",       "noise", "ac_ladder02.txt",   121,  lambda line: line.split()[0] + " 1 nan",   "not finite"),
+    ("peak outside", "noise", "peak_nominal.txt",  2,    lambda line: " 5.1e-06" + line[15:],       "iin .* outside the sweep"),
+    ("total in V2",  "noise", "peak_ladder01.txt", 2,    square_volts,                              "onoise_total .* differs"),
+]
+
+
+@pytest.mark.parametrize("bench, name, number, change, error", [row[1:] for row in BREAKS],
+                         ids=[row[0] for row in BREAKS])
+def test_broken_file_prints_no_figure(run, bench, name, number, change, error):
+    path = run.folder / name
+    if change is None:
+        path.unlink()
+        pattern = f"{error} .*{re.escape(name)}"
+    else:
+        replace_line(path, number, change)
+        pattern = f"{re.escape(name)}:{number}: .*{error}"
+    status, figures, output = run(bench)
+    assert status != 0
+    assert output.out == ""
+    assert re.search(pattern, output.err), output.err
+
+
+def test_short_sweep_prints_no_figure(run):
+    path = run.folder / "dc_nominal.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    status, _, output = run("dc")
+    assert status != 0 and output.out == ""
+    assert "dc_nominal.txt: 200 rows, expected 201" in output.err
+
+
+@pytest.mark.parametrize("folder", [None, "absent"])
+def test_run_folder_unset_or_missing_fails(run, monkeypatch, tmp_path, folder):
+    if folder is None:
+        monkeypatch.delenv("SIGNOFF_DIR")
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / folder))
+    status, _, output = run("dc")
+    assert status != 0 and output.out == ""
+    assert "SIGNOFF_DIR" in output.err

@@ -1,0 +1,166 @@
+# ----------------------------------------------------------------------------
+# test_neuron.py    whole-cell design, netlist and benches
+# ----------------------------------------------------------------------------
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from awagm import design, measure, netlist
+
+
+@pytest.fixture
+def neuron(kit, cases):
+    return design.load_neuron(cases / "neuron_good.toml", kit)
+
+
+def edited(cases, tmp_path, old, new):
+    text = (cases / "neuron_good.toml").read_text()
+    assert old in text
+    path = tmp_path / "neuron.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+
+
+def test_good_case_loads(neuron):
+    names = [device.name for device in neuron.devices]
+    assert names[:3] == ["rab_n", "rab_p", "bias"]
+    assert names.count("bias") == 1
+    assert [device.fingers for device in neuron.devices if device.name.endswith("_input")] == [4, 3]
+    assert [setting.name for setting in neuron.settings] == ["lowest", "nominal", "ladder01", "ladder02", "ladder03"]
+
+
+def test_step_is_the_log_of_the_pair_ratio(neuron):
+    assert neuron.step == pytest.approx(math.log(4 / 3))
+
+
+def test_stage_two_sits_on_its_own_nets(neuron):
+    nets = {device.name: (device.drain, device.gate, device.source) for device in neuron.devices}
+    assert nets["s2_input"] == ("X21", "IIN", "TAIL2")
+    assert nets["s2_reference"] == ("X22", "VREF2", "TAIL2")
+    assert nets["s2_mirror"] == ("VOUT2", "X21", "VDD")
+    assert nets["s1_tail"] == ("TAIL1", "IBIAS", "VSS")
+    assert nets["rab_p"] == ("IIN", "VP", "VREF1")
+
+
+# edit of the good case              replaced by                              error
+BAD_EDITS = (
+    ("stage2_input_fingers = 3",     "stage2_input_fingers = 4",              "must be below the reference's 4"),
+    ("stage2_input_fingers = 3",     "stage2_input_fingers = 5",              "must be below the reference's 4"),
+    ("stage2_input_fingers = 3",     "stage2_input_fingers = 2.5",            "whole number"),
+    ("vref2                = 0.8",   "vref2                = 1.9",            "at most 1.8"),
+    ("vref1                = 0.8",   "vref1                = 0.8\nvref3 = 1", "unknown key 'vref3'"),
+    ('model      = "res_xhigh_po_0p69"', 'model      = "res_nokit"',           "no resistor 'res_nokit'"),
+    ('model      = "res_xhigh_po_0p69"', "model      = 3",                     "not a resistor name"),
+    ("l          = 50.0",            "l          = 50.0\nw          = 1",      "unknown key 'w'"),
+    ('flavour    = "pfet_01v8_lvt"\nw          = 1.0\nl          = 4.0',
+     'flavour    = "nfet_01v8_lvt"\nw          = 1.0\nl          = 4.0',     "body is VDD"),
+    ("lowest     = [1.8, 0.0]",      "lowest     = [1.7, 0.0]",               "must be \\[1.8, 0\\]"),
+    ("nominal    = [1.7, 0.1]",      "nominal    = [1.7, 1.81]",              "outside 0 to 1.8"),
+    ("nominal    = [1.7, 0.1]",      "nominal    = [1.7]",                    "not a pair"),
+    ("ladder     = [[1.75, 0.05], [1.70, 0.10], [1.65, 0.15]]", "ladder     = []", "1 to 16 settings"),
+)
+
+
+@pytest.mark.parametrize("old, new, error", BAD_EDITS)
+def test_bad_edit_fails(kit, cases, tmp_path, old, new, error):
+    with pytest.raises(design.DesignError, match=error):
+        design.load_neuron(edited(cases, tmp_path, old, new), kit)
+
+
+@pytest.mark.parametrize("count, loads", [(16, True), (17, False)])
+def test_ladder_length_limit(kit, cases, tmp_path, count, loads):
+    ladder = ", ".join(f"[{1.8 - 0.01 * step:.2f}, {0.01 * step:.2f}]" for step in range(1, count + 1))
+    path = edited(cases, tmp_path, "ladder     = [[1.75, 0.05], [1.70, 0.10], [1.65, 0.15]]",
+                  f"ladder     = [{ladder}]")
+    if loads:
+        assert len(design.load_neuron(path, kit).settings) == count + 2
+    else:
+        with pytest.raises(design.DesignError, match="1 to 16 settings"):
+            design.load_neuron(path, kit)
+
+
+def test_missing_neuron_table_fails(kit, cases, tmp_path):
+    path = tmp_path / "stage.toml"
+    path.write_text((cases / "stage_good.toml").read_text())
+    with pytest.raises(design.DesignError, match="no \\[neuron\\] table"):
+        design.load_neuron(path, kit)
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+
+def test_netlist_has_one_instance_a_finger(neuron, kit):
+    text = netlist.neuron_netlist(neuron, "neuron_good.toml", kit)
+    instances = [line.split() for line in text.splitlines() if line.startswith("X")]
+    transistors = sum(device.fingers for device in neuron.devices)
+    assert len(instances) == transistors + 2
+    assert sum(1 for words in instances if words[0].startswith("Xs2_input_")) == 3
+    assert sum(1 for words in instances if words[0].startswith("Xbias_")) == 1
+
+
+def test_netlist_ports_follow_the_pin_order(neuron, kit):
+    text = netlist.neuron_netlist(neuron, "neuron_good.toml", kit)
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == list(design.NEURON_PORTS)
+
+
+def test_loads_are_poly_resistors_to_ground(neuron, kit):
+    text = netlist.neuron_netlist(neuron, "neuron_good.toml", kit)
+    loads = [line.split() for line in text.splitlines() if line.startswith("Xload")]
+    assert [words[1:5] for words in loads] == [["VOUT1", "VSS", "VSS", "sky130_fd_pr__res_xhigh_po_0p69"],
+                                               ["VOUT2", "VSS", "VSS", "sky130_fd_pr__res_xhigh_po_0p69"]]
+    assert all(words[5] == "l=50" for words in loads)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+
+def test_dc_bench_sweeps_every_setting_in_order(neuron):
+    text = netlist.dc_bench(neuron, "neuron_good.toml")
+    written = re.findall(r"^wrdata dc_(\w+)\.txt vout1 vout2 isupply$", text, flags=re.M)
+    assert written == [setting.name for setting in neuron.settings]
+    gates = re.findall(r"^alter vn dc = (\S+)\nalter vp dc = (\S+)$", text, flags=re.M)
+    assert [(float(vn), float(vp)) for vn, vp in gates] == [(setting.vn, setting.vp) for setting in neuron.settings]
+    assert text.count("dc iin -5e-06 5e-06 5e-08") == len(neuron.settings)
+
+
+def test_benches_write_the_columns_the_measurement_reads(neuron):
+    text = netlist.noise_bench(neuron, "neuron_good.toml")
+    assert "wrdata noise_lowest.txt onoise_spectrum" in text
+    assert "wrdata ac_lowest.txt gain1 gain2" in text
+    header = re.search(r'echo "(.*)" > peak_lowest.txt', text).group(1)
+    assert tuple(header.split()) == measure.COLUMNS["peak"]
+    assert tuple(measure.COLUMNS["dc"][1:]) == ("vout1", "vout2", "isupply")
+
+
+def test_noise_bench_runs_every_setting(neuron):
+    text = netlist.noise_bench(neuron, "neuron_good.toml")
+    assert len(re.findall(r"^noise v\(vout1,vout2\) iin dec 20 1k 1meg$", text, flags=re.M)) == len(neuron.settings)
+    assert len(re.findall(r"^ac dec 20 1k 1g$", text, flags=re.M)) == len(neuron.settings)
+
+
+# ----------------------------------------------------------------------------
+# Noise integral, second computation
+# ----------------------------------------------------------------------------
+
+
+def test_bench_noise_total_matches_the_spectrum_integrated_here(cases):
+    # The spectrum and total come from a noise bench run on the schematic at tt.
+    spectrum = np.loadtxt(cases / "neuron_noise" / "noise_lowest.txt", skiprows=1)
+    total = np.loadtxt(cases / "neuron_noise" / "peak_lowest.txt", skiprows=1)[2]
+    frequency, density = spectrum[:, 0], spectrum[:, 1]
+    assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e6)
+    integral = math.sqrt(np.trapezoid(density ** 2, frequency))
+    assert total == pytest.approx(integral, rel=0.05)
