@@ -592,9 +592,12 @@ class Table:
             if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
                 raise OutsideGrid(f"{where} is outside the table ({label} from {axis[0]:g} to {axis[-1]:g})")
 
+        # Blend VDS linearly, because the current grows from zero in proportion
+        # to VDS near the origin, where a logarithm would take the leakage's level.
         values = self.data[name][self.nearest_length(length)]
+        logarithmic = quantity in LOGARITHMIC
         return interpolate(values, (self.data["vsb"], self.data["vgs"], drain_axis), (vsb, vgs, vds),
-                           quantity in LOGARITHMIC)
+                           (logarithmic, logarithmic, False))
 
     def derived(self, quantity, vgs, vds, vsb, length):
         gm = self.point("gm", vgs, vds, vsb, length)
@@ -631,7 +634,7 @@ def interpolate(values, axes, point, logarithmic):
         fraction = brackets[axis][1]
         low = np.take(cube, 0, axis=axis)
         high = np.take(cube, 1, axis=axis)
-        cube = np.vectorize(lambda a, b: blend(a, b, fraction, logarithmic))(low, high)
+        cube = np.vectorize(lambda a, b: blend(a, b, fraction, logarithmic[axis]))(low, high)
     return float(cube)
 
 

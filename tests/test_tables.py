@@ -532,3 +532,12 @@ def test_assembly_with_a_garbled_resistance_fails(kit):
     raw["log"] = raw["log"].replace("rsh   500", "rsh   5o0", 1)
     with pytest.raises(tables.TablesError, match="unparsed line"):
         tables.assemble(FLAVOUR, "tt", SETTINGS, raw, kit, "synthetic")
+
+
+def test_current_just_above_zero_drain_voltage(built, corners, kit, tmp_path):
+    # Between VDS = 0, where only leakage flows, and the first triode step the
+    # current rises in proportion to VDS, which a logarithmic blend misses.
+    point = dict(vgs=0.9125, vds=0.005, vsb=0.8, length=4.0)
+    measured = direct(tmp_path, kit, "nfet_01v8_lvt", corners["tt"], **point)
+    value = tables.lookup("nfet_01v8_lvt", "tt", "id", tables=built, **point)
+    assert value == pytest.approx(measured["id"], rel=0.01)
