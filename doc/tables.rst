@@ -98,9 +98,11 @@ stored quantities at the asked bias.
 ``lookup(device, corner, quantity, vgs, vds, vsb, length)`` picks the
 nearest stored length, judged by the ratio of lengths, and interpolates in
 VGS, VDS and VSB. ID, gm, gds, gmb and the noise densities are interpolated
-as logarithms wherever both neighbours are positive, because they change by
-decades over the VGS grid in weak inversion. The other quantities are
-interpolated linearly.
+as logarithms over VGS and VSB wherever both neighbours are positive,
+because they change by decades over those axes in weak inversion. Over VDS
+every quantity is interpolated linearly, since the current grows in
+proportion to VDS from zero. The other quantities are interpolated linearly
+on every axis.
 
 ID, gm, gds, gmb and the ratios made of them come from the triode grid for
 VDS below 0.3 V and from the main grid above. The capacitances and the
@@ -120,7 +122,7 @@ micrometres that carries a drain current at a bias.
 
 The lookup was compared with direct ngspice runs of one finger at the same
 bias, by ``build/venv/bin/python doc/runs/tables_agreement.py`` on the
-tables of commit 9fcc846. The derivatives of the direct runs are central
+tables of commit 133f88e. The derivatives of the direct runs are central
 differences of the drain current over 0.1 mV. The ratios of lookup to
 direct run are given in the table below. The first four points lie between
 grid points in VGS, VDS and VSB, and the last four lie on the triode grid.
@@ -128,14 +130,14 @@ grid points in VGS, VDS and VSB, and the last four lie on the triode grid.
 ==============  =======  =======  =====  ====  ======  ======  ======  ======
 Flavour         VGS (V)  VDS (V)  VSB    L     ID      gm      gds     gmb
 ==============  =======  =======  =====  ====  ======  ======  ======  ======
-nfet_01v8       0.5125   0.85     0.45   1     0.9973  0.9958  0.9961  0.9963
-nfet_01v8_lvt   0.3625   0.85     0.45   1     0.9999  0.9988  0.9982  0.9992
-pfet_01v8       0.8875   0.75     0.25   2     1.0014  1.0030  0.9931  1.0033
-pfet_01v8_lvt   0.5125   0.75     0.25   2     0.9956  0.9925  0.9950  0.9922
-nfet_01v8_lvt   0.9125   −0.125   0.8    1     1.0005  0.9998  0.9995  1.0000
-nfet_01v8_lvt   0.9125   0.055    1.5    1     0.9936  0.9949  0.9970  0.9950
-pfet_01v8_lvt   0.8125   −0.085   1.0    4     1.0017  0.9997  0.9985  0.9992
-pfet_01v8_lvt   0.8125   0.125    1.5    4     0.9948  0.9927  0.9952  0.9923
+nfet_01v8       0.5125   0.85     0.45   1     0.9974  0.9958  0.9961  0.9963
+nfet_01v8_lvt   0.3625   0.85     0.45   1     1.0001  0.9990  0.9982  0.9994
+pfet_01v8       0.8875   0.75     0.25   2     1.0014  1.0030  0.9939  1.0033
+pfet_01v8_lvt   0.5125   0.75     0.25   2     0.9956  0.9925  0.9950  0.9923
+nfet_01v8_lvt   0.9125   −0.125   0.8    1     1.0005  0.9998  0.9996  1.0000
+nfet_01v8_lvt   0.9125   0.055    1.5    1     0.9967  0.9988  0.9973  0.9987
+pfet_01v8_lvt   0.8125   −0.085   1.0    4     1.0017  0.9997  0.9989  0.9992
+pfet_01v8_lvt   0.8125   0.125    1.5    4     0.9949  0.9928  1.0007  0.9924
 ==============  =======  =======  =====  ====  ======  ======  ======  ======
 
 The capacitances were compared with the imaginary parts of ac currents at
@@ -151,7 +153,9 @@ pfet_01v8       1.0000  1.0000  1.0000  1.0000  1.0000   1.0000
 ==============  ======  ======  ======  ======  =======  =======
 
 The unit tests in ``tests/test_tables.py`` hold the first table within 1 %
-and the second within 2 %. They also hold the weak-inversion gm/ID within
+and the second within 2 %. They also hold the drain current 5 mV above
+VDS = 0 within 1 % of a direct run, where a logarithmic blend between the
+leakage at VDS = 0 and the first triode step read it decades low. They also hold the weak-inversion gm/ID within
 3 % of 1/(n·UT), with n taken from the table's own subthreshold slope, at
 tt, ss_cold and ff_hot.
 
