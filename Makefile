@@ -10,9 +10,9 @@ SOURCES  = $(wildcard awagm/*.py awagm/layout/*.py) pyproject.toml
 LIMITS   = signoff/sigmoid_neuron.limits.toml
 TABLES   = build/tables/built
 
-.PHONY: design install tables plots netlist layout views test clean
+.PHONY: design install tables plots size netlist layout views test clean
 
-design: tables plots netlist layout
+design: tables plots size netlist layout
 
 # package in a venv that sees the system's klayout and numpy
 install: $(VENV)/installed
@@ -31,6 +31,10 @@ $(TABLES): awagm/tables.py $(LIMITS) $(VENV)/installed
 
 plots: tables
 	$(AWAGM) plots
+
+# operating points, R_AB, headroom and noise at every corner
+size: tables
+	$(AWAGM) --design $(DESIGN) size --limits $(LIMITS)
 
 netlist: install
 	$(AWAGM) --design $(DESIGN) netlist

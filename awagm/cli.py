@@ -5,7 +5,8 @@
 import argparse
 import sys
 
-from awagm import design, kit, netlist, plots, tables
+from awagm import design, kit, netlist, noise, operating, plots, size, tables
+from awagm import neuron as neuron_equations
 from awagm.layout import placement
 from awagm.layout import samples as samples_layout
 from awagm.layout import stage as stage_layout
@@ -26,6 +27,8 @@ def main(argv=None):
     table.add_argument("--limits", default=tables.LIMITS, help="limits file that names the corners")
     table.add_argument("--workers", type=int, help="ngspice processes at once (default: usable cores)")
     commands.add_parser("plots", help="draw the gm/ID plots from the tables")
+    sizing = commands.add_parser("size", help="operating points, R_AB and noise from the tables")
+    sizing.add_argument("--limits", default=tables.LIMITS, help="limits file that names the corners")
     arguments = parser.parse_args(argv)
 
     try:
@@ -50,6 +53,14 @@ def main(argv=None):
         neuron = design.load_neuron(arguments.design, loaded)
         stage = neuron.stage
 
+        # sizing report
+        if arguments.command == "size":
+            corners = tables.read_corners(arguments.limits)
+            report = size.size(neuron, corners, loaded, arguments.limits, f"{arguments.build}/tables")
+            path = size.write(report, f"{arguments.build}/design/sigmoid_neuron.json")
+            print(f"awagm size: wrote {path}")
+            return 0
+
         # schematic
         if arguments.command == "netlist":
             for path in netlist.write(neuron, arguments.design, f"{arguments.build}/netlist", loaded):
@@ -63,7 +74,8 @@ def main(argv=None):
             print(f"awagm layout: wrote {path}")
             path = samples_layout.write(f"{arguments.build}/gds", loaded)
             print(f"awagm layout: wrote {path}")
-    except (design.DesignError, kit.KitError, placement.LayoutError, tables.TablesError) as error:
+    except (design.DesignError, kit.KitError, placement.LayoutError, tables.TablesError, size.SizeError,
+            neuron_equations.SizingError, operating.OperatingError, noise.NoiseError) as error:
         print(f"awagm {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -119,9 +119,15 @@ def _device(table, name, drain, gate, source, body, path, kit, section="stage"):
     where = f"{path} [{section}.{name}]"
     entry = _table(table, name, f"{path} [{section}]", f"{section}.{name}")
     allowed = set(DEVICE_KEYS) | ({"ratio"} if section == "stage" and name in MATCHED else set())
+    allowed |= {"well"} if (section, name) == ("neuron", "rab_p") else set()
     unknown = sorted(set(entry) - allowed)
     if unknown:
         raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+
+    # R_AB's PMOS may sit in a well of its own on node A
+    body = entry.get("well", body)
+    if body not in ("VSS", "VDD", "VREF1"):
+        raise DesignError(f"{where}: well = {body!r} must be VDD or VREF1")
 
     # flavour
     flavour = entry.get("flavour")
@@ -131,7 +137,7 @@ def _device(table, name, drain, gate, source, body, path, kit, section="stage"):
         kit.model(flavour)
     except kits.KitError as error:
         raise DesignError(f"{where}: {error}") from error
-    if kit.is_pmos(flavour) != (body == "VDD"):
+    if kit.is_pmos(flavour) != (body != "VSS"):
         raise DesignError(f"{where}: {flavour} does not fit a device whose body is {body}")
 
     # size

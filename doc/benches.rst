@@ -13,9 +13,11 @@ writes both from ``design/sigmoid_neuron.toml`` into ``build/benches/``, and
 figures. Committed copies sit in ``benches/``, held equal to the built ones
 by the rebuilt check.
 
-The cell measured here is the first cut of the whole neuron, built from the
-stage's hand sizes. R_AB is one nfet_01v8_lvt finger of W/L 1/4 beside four
-pfet_01v8_lvt fingers of W/L 1/4, between IIN and VREF1. Both stages share
+The cell measured here is the whole neuron built from the stage's hand
+sizes. R_AB is one nfet_01v8_lvt finger of W/L 1/4 beside four
+pfet_01v8_lvt fingers of W/L 1/4, between IIN and VREF1, and the PMOS
+fingers sit in a well of their own on VREF1 (Pair and R_AB study, section
+3). Both stages share
 one bias diode and mirror four times its 1 µA into their tails. Stage 2
 has 13 input fingers against 16 reference fingers, so K is 16/13 and
 d = ln K is 0.21. Each stage's output mirror drives a 79.3 µm
@@ -40,8 +42,8 @@ IIN        current into the pin, −5 to +5 µA in 0.05 µA steps
 
 The gain settings are fixed in ``design/sigmoid_neuron.toml``. The lowest
 gain has VN = 1.8 V and VP = 0, the nominal setting VN = 1.70 V and
-VP = 0.10 V, and a ladder of 12 settings moves both gates toward mid-rail in
-30 mV steps, to VN = 1.44 V and VP = 0.36 V. Each bench runs all 14 settings
+VP = 0.10 V, and a ladder of 14 settings moves both gates toward mid-rail in
+30 mV steps, to VN = 1.38 V and VP = 0.42 V. Each bench runs all 16 settings
 in one ngspice process and writes one file a setting into its run folder.
 
 The noise bench finds the peak of D = VOUT1 − VOUT2 in each setting's
@@ -120,44 +122,40 @@ follow its grid, the noise bench's integrated noise differs by more than 2 %
 from the spectrum integrated again by the script, or an output does not
 fall by 3 dB up to 1 GHz.
 
-5. First figures on the schematic
-=================================
+5. Figures on the schematic
+===========================
 
-The figures below are those of the first cut on its schematic, made by
-``signoff sim signoff/sigmoid_neuron.toml dc --schematic`` and ``signoff sim
-signoff/sigmoid_neuron.toml noise --schematic`` on the design of the commit
-that added this document. Figures outside their rows are marked with an
-asterisk.
+The figures below are those of the cell on its schematic, made by ``signoff
+run signoff/sigmoid_neuron.toml`` on the design of the commit that gave R_AB's
+PMOS its well on node A. The first cut, with that PMOS in the common well, is
+the first option of the Pair and R_AB study, section 3.2. Figures outside
+their rows are marked with an asterisk.
 
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 Corner       Sigmoid    Derivative  Gain     Midpoint     Supply    SNR      Bandwidth
              error (%)  error (%)   ratio    shift (µA)   (µA)      (dB)     (MHz)
 ===========  =========  ==========  =======  ===========  ========  =======  =========
-tt           1.21       7.39        2.16*    −0.028       17.09     38.52*   4.84
-ss_cold      1.61       12.98*      1.11*    0.010        16.92     38.28*   6.33
-ff_hot       1.83       8.10*       4.26     −0.069       17.23     38.70*   2.80
-sf           1.25       7.50        1.45*    0.001        17.37     38.53*   6.38
-fs           1.53       7.85        4.00     −0.041       16.79     38.70*   2.88
+tt           2.30       7.91        6.96     −0.047       16.93     38.33*   1.79
+ss_cold      1.57       7.84        2.56*    −0.021       16.49     38.18*   4.60
+ff_hot       1.09       7.59        5.39     −0.075       17.14     38.69*   2.57
+sf           1.88       7.64        3.31*    −0.043       17.20     38.51*   3.65
+fs           1.42       7.35        5.19     −0.042       16.67     38.67*   2.60
 Limit        at most 4  at most 8   at       −1 to 1      at most   at       at least
                                     least 4               20        least    1
                                                                     40
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 
-The highest setting is ladder step 6 at tt, 1 at ss_cold, 11 at ff_hot, 4 at
-sf and 9 at fs. The derivative error at ss_cold peaks at the nominal
-setting, while ladder step 1 holds it at 5.8 %, so the nominal setting is
-not yet placed well for that corner.
+The highest setting is ladder step 12 at tt, 6 at ss_cold, 14 at ff_hot, 9
+at sf and 12 at fs.
 
-Over 40 mismatch samples at tt the midpoint shift has a mean of −0.032 µA
-and a σ of 0.032 µA, so the mean ± 3σ spans −0.127 to 0.064 µA, inside
-±1 µA. The derivative error has a mean of 67.6 % and a σ of 36.7 %, and
-only 2 samples hold it within 8 %. The mean + 3σ is 177.7 %. In 6 samples D
+Over 40 mismatch samples at tt the midpoint shift has a mean of −0.050 µA
+and a σ of 0.040 µA, so the mean ± 3σ spans −0.171 to 0.070 µA, inside
+±1 µA. The derivative error has a mean of 67.2 % and a σ of 38.0 %, and
+only 2 samples hold it within 8 %. The mean + 3σ is 181.2 %. In 6 samples D
 runs against the sigmoid's slope and the snr prints −100 dB. The other 34
-give 38.8 dB on average and 31.0 dB at the least. The mean − 3σ of all 40 is
+give 38.8 dB on average and 31.1 dB at the least. The mean − 3σ of all 40 is
 −133.0 dB. The difference between the two stages, in offset and in gain,
-causes these misses, and the matching study takes them up. These figures
-come from the same ``signoff sim`` runs for snr and from ``signoff run
-signoff/sigmoid_neuron.toml`` for the dc figures.
+causes these misses, and the matching study takes them up.
 
 6. Run time
 ===========

@@ -30,8 +30,10 @@ finding is closed once all of those exist, and each open finding is an
        headroom at ss_cold (Stage first cut, section 2.2).
      - The stage_tail_headroom row at every corner, a sizing test that fails
        a tail below VDSsat + 50 mV, and midpoint_offset at ss_cold.
-     - Open. The row holds the stage's tail (Sigmoid stage, section 4.4).
-       The sizing and the whole cell are not built.
+     - Closed. tests/test_operating.py fails a VDS 49 mV above VDSsat and
+       passes one 51 mV above, and ``awagm size`` finds the least margin at
+       stage 2's tail at ss_cold, 22.2 mV (Pair and R_AB study, section 2).
+       midpoint_offset holds at ss_cold on the schematic.
    * - R2
      - With an NMOS-only R_AB the derivative error is 10.6 % at the lowest
        gain, though the sigmoid error is under 1 %.
@@ -39,7 +41,9 @@ finding is closed once all of those exist, and each open finding is an
      - The R_AB study takes the derivative error as its objective at both
        ends of the gain range and every corner.
      - The study's runs and the derivative_error rows.
-     - Open. Not built.
+     - Closed. Four options were judged on the dc bench at every corner
+       (Pair and R_AB study, section 3.2). The flatness of the chosen R_AB
+       is still over its budget, an open item of the study.
    * - R3
      - Eq. 8 gives a negative R_AB at 1.8 V, because the PMOS of R_AB is off
        at the lowest gain.
@@ -47,7 +51,10 @@ finding is closed once all of those exist, and each open finding is an
      - R_AB is the clipped sum of both devices' conductances from the tables,
        and a non-positive result stops the sizing.
      - A unit test at that case and a test of R_AB against ngspice.
-     - Open. Not built.
+     - Closed. tests/test_neuron_equations.py ends the case in the sizing's
+       error and holds R_AB from the tables within 0.1 % of ngspice at tt.
+       The first cut's well on VDD stopped the sizing at ss_cold, and R_AB's
+       PMOS now sits in a well on node A.
    * - R4
      - A fixed high-gain setting gives R ratios of 2.92 to 7.47 across the
        corners, and a bisection inside a bench cannot run.
@@ -56,17 +63,19 @@ finding is closed once all of those exist, and each open finding is an
        process.
      - Measure tests for an unbounded A and a narrow transition, and
        gain_ratio at every corner.
-     - Closed. The ladder of 12 settings runs in one ngspice process, and
+     - Closed. The ladder of 14 settings runs in one ngspice process, and
        tests/test_measure.py holds both cases. gain_ratio is measured at
-       every corner on the schematic and misses at three (Benches, section
-       5), an open row of its own.
+       every corner on the schematic and misses at ss_cold and sf (Benches,
+       section 5), an open row of its own.
    * - R5
      - With the kit's real noise the SNR is 35.5 dB at ff_hot.
      - blocker
      - A ratioed stage-2 pair, a larger tail and more device area.
      - The noise prediction against an ngspice noise run, and snr at every
        corner.
-     - Open. Not built.
+     - Closed. tests/test_noise.py holds the prediction within 2 dB of the
+       noise bench at tt (39.12 against 38.56 dB). The snr row itself is
+       still short by about 1 dB, an open row.
    * - R6
      - The swing follows the load resistor's corner and leaves 0.16 V of
        headroom at ss_cold.
@@ -74,8 +83,10 @@ finding is closed once all of those exist, and each open finding is an
      - The stage has no load resistor, and the output branch is sized with
        the whole cell.
      - The headroom check of the sizing and derivative_error at ss_cold.
-     - Open. The stage bench measures the output mirror's droop up to the
-       top of the swing (Sigmoid stage, section 4.2).
+     - Closed. ``awagm size`` measures the load at each corner, 287.7 kΩ at
+       ss_cold, and leaves the output mirror 0.51 V of margin there (Pair
+       and R_AB study, section 5). derivative_error holds at ss_cold on the
+       schematic with 7.84 %.
    * - R7
      - The tables' 100 mV VDS step and 0.9 V VSB limit cannot describe R_AB.
      - serious

@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# test_size.py    sizing report of the neuron
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from awagm import design, neuron, size, tables
+
+ROOT   = Path(__file__).parent.parent
+DESIGN = ROOT / "design" / "sigmoid_neuron.toml"
+LIMITS = ROOT / tables.LIMITS
+BUILT  = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return tables.read_corners(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def cell(kit_module):
+    return design.load_neuron(DESIGN, kit_module)
+
+
+@pytest.fixture(scope="module")
+def kit_module():
+    from awagm import kit as kits
+    return kits.load()
+
+
+# ----------------------------------------------------------------------------
+# Load resistor
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("corner, sheet", [("tt", 2000.0), ("ss_cold", 2300.0)])
+def test_load_resistance_against_the_kit_formula(cell, corners, kit_module, corner, sheet):
+    # body of res_xhigh_po_0p69 over its effective size, and one head at each end
+    resistor = cell.resistors[0]
+    width = 0.69 - 0.056
+    body = sheet * (resistor.length - 0.0592) / width
+    heads = 2 * 188.2 / (width + 1.41)
+    measured = size.load_resistance(cell, {corner: corners[corner]}, kit_module, LIMITS)[corner]
+    assert measured == pytest.approx(body + heads, rel=0.005)
+
+
+def test_load_resistance_without_ngspice_output_fails(cell, corners, kit_module, monkeypatch):
+    monkeypatch.setattr(size, "resistor_deck", lambda *arguments: "* no resistor\nxload top 0 0 nokit\n.end\n")
+    with pytest.raises(size.SizeError, match="no load resistance at tt"):
+        size.load_resistance(cell, {"tt": corners["tt"]}, kit_module, LIMITS)
+
+
+# ----------------------------------------------------------------------------
+# R_AB over the settings
+# ----------------------------------------------------------------------------
+
+
+def test_well_on_vdd_stops_the_sizing_at_ss_cold(kit_module, tmp_path):
+    # R_AB's PMOS in the common well has no overdrive at ss_cold, as in the first cut
+    text = DESIGN.read_text()
+    assert 'well    = "VREF1"\n' in text
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace('well    = "VREF1"\n', "", 1))
+    cell = design.load_neuron(path, kit_module)
+    with pytest.raises(neuron.SizingError, match="ss_cold, setting lowest"):
+        size.rab_settings(cell, "ss_cold", BUILT)
+
+
+def test_ladder_use_ends_at_the_first_device_off(cell):
+    rows = size.rab_settings(cell, "ss_cold", BUILT)
+    usable = [row["usable"] for row in rows]
+    first_off = next(index for index, row in enumerate(rows)
+                     if not (row["overdrive_n"] > 0 and row["overdrive_p"] > 0))
+    assert usable == [True] * first_off + [False] * (len(rows) - first_off)
+    assert "r_ab" in rows[first_off - 1] and "r_ab" not in rows[first_off]
+
+
+def test_eq8_stands_beside_the_tables(cell):
+    lowest = size.rab_settings(cell, "tt", BUILT)[0]
+    assert lowest["r_ab_eq8"] == pytest.approx(lowest["r_ab"], rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+
+def test_report_holds_every_device_at_every_corner(cell, corners, kit_module, tmp_path):
+    report = size.size(cell, corners, kit_module, LIMITS, BUILT)
+    path = size.write(report, tmp_path / "sigmoid_neuron.json")
+    written = json.loads(path.read_text())
+    names = {device.name for device in cell.devices}
+    assert {entry["name"] for entry in written["devices"]} == names
+    assert set(written["corners"]) == set(corners)
+    for entry in written["corners"].values():
+        assert set(entry["devices"]) == names
+        assert entry["d_peak"] > 0 and entry["noise_rms"] > 0
+    assert written["headroom"]["vds"] > written["headroom"]["required"]
+
+
+def test_limits_without_corners_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "x"\n')
+    with pytest.raises(tables.TablesError, match="names no corner"):
+        tables.read_corners(path)
