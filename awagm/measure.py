@@ -27,6 +27,7 @@ SWEEP_FIRST     = -5.0         # uA
 SWEEP_STEP      = 0.05         # uA
 SWEEP_POINTS    = 201
 GRID_TOLERANCE  = 1e-12        # A, one pA on IIN
+OUTPUT_BOUNDS   = (-0.5, 2.5)  # V, beyond any rail of the limits file
 DESIGN_MIDPOINT = 0.0          # uA
 
 LOWEST_FREQUENCY = 1e3         # Hz
@@ -179,6 +180,14 @@ def read_dc(path):
     # The bench writes the current drawn, bias included, so a value at or below
     # zero means that it wrote ngspice's own sign of i(vdd).
     check_at_least(path, rows, 3, "isupply", 0.0, strict=True)
+
+    # An output beyond the rails is a point on which the simulation failed.
+    for column, name in ((1, "vout1"), (2, "vout2")):
+        outside = (rows[:, column] < OUTPUT_BOUNDS[0]) | (rows[:, column] > OUTPUT_BOUNDS[1])
+        if np.any(outside):
+            row = int(np.argmax(outside))
+            raise MeasureError(f"{path}:{row + 2}: {name} of {rows[row, column]:g} V lies outside "
+                               f"{OUTPUT_BOUNDS[0]:g} to {OUTPUT_BOUNDS[1]:g} V, a point the simulation got wrong")
     return Sweep(current=rows[:, 0] * 1e6, vout1=rows[:, 1], vout2=rows[:, 2], supply=rows[:, 3] * 1e6)
 
 

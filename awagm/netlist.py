@@ -170,6 +170,15 @@ vp      vp      0        {first.vp:g}
 ibias   vdd     ibias    {neuron.stage.ibias:g}
 iin     0       iin      dc 0 ac 1
 
+* Clamp the outputs a diode drop beyond the rails, because the load
+* resistor's voltage term turns its resistance negative some hundred volts
+* out, and gmin stepping can land a sweep point on that branch.
+dlow1   0       vout1    clamp
+dhigh1  vout1   vdd      clamp
+dlow2   0       vout2    clamp
+dhigh2  vout2   vdd      clamp
+.model clamp d is=1e-18
+
 * device under test
 xdut vdd 0 iin vref1 vn vp vref2 ibias vout1 vout2 sigmoid_neuron
 

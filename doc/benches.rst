@@ -40,6 +40,12 @@ IBIAS      1 µA from VDD into the pin
 IIN        current into the pin, −5 to +5 µA in 0.05 µA steps
 =========  =====================================================
 
+Each output also has a diode to VSS and one to VDD, of 1e-18 A saturation
+current, reverse-biased over the whole swing. The load resistor's voltage
+term turns its resistance negative some hundred volts from the rails, and
+without the clamps gmin stepping once put a sweep point on that branch, at
+VOUT2 = −4040 V, when the bias device and tails were 0.84/4 µm at sf.
+
 The gain settings are fixed in ``design/sigmoid_neuron.toml``. The lowest
 gain has VN = 1.8 V and VP = 0, the nominal setting VN = 1.70 V and
 VP = 0.10 V, and a ladder of 14 settings moves both gates toward mid-rail in
@@ -118,7 +124,7 @@ the peak does not count as such, since the derivative error holds it.
 
 The script prints no figure at all and exits non-zero when a file is
 missing, a line cannot be read, a value is not finite, the sweep does not
-follow its grid, the noise bench's integrated noise differs by more than 2 %
+follow its grid, an output lies outside −0.5 to 2.5 V, the noise bench's integrated noise differs by more than 2 %
 from the spectrum integrated again by the script, or an output does not
 fall by 3 dB up to 1 GHz.
 

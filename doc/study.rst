@@ -139,6 +139,31 @@ every corner. The flicker exponents of the kit's models, 0.84 for
 nfet_01v8, 1.2 for nfet_01v8_lvt and 0.88 for pfet_01v8_lvt, are used in
 place of 1.
 
+One attempt at the SNR was tried on the whole cell. The bias device and
+the tail fingers went from 0.42/2 µm to 0.84/4 µm, four times the area at
+the same W/L, which ``awagm size`` predicts at 40.81 to 41.34 dB. ``signoff
+run signoff/sigmoid_neuron.toml`` on the schematic then gave the figures in
+the table below, and the stage's own rows still held on its extracted
+layout, with the tail node at 0.272 V at ss_cold.
+
+========  ==========  ==========  =======  =======
+Corner    SNR (dB)    Derivative  Gain     Highest
+                      error (%)   ratio    step
+========  ==========  ==========  =======  =======
+tt        40.53       7.76        5.30     11
+ss_cold   40.85       8.58        1.00     0
+ff_hot    40.39       7.62        5.49     14
+sf        40.44       7.81        3.40     9
+fs        40.72       7.70        5.33     12
+========  ==========  ==========  =======  =======
+
+The SNR row holds at every corner, but the derivative error at ss_cold rises
+to 8.58 % at the lowest setting and no ladder step holds there, so the
+attempt trades one row for another. It is not kept. At ss_cold the longer
+tail holds its current within 1.6 % over the stage's input sweep, against
+4.6 % before (Sigmoid stage, section 4.2), which suggests that the tail's
+rise with the input offset part of the output mirror's droop.
+
 5. Swing against the resistor corner
 =====================================
 
@@ -154,7 +179,8 @@ at ff_hot, so the top of the swing stays 0.72 V below VDD at ss_cold.
 The gain_ratio row is met on the dc bench at tt, ff_hot and fs only. The
 attempts so far are the four options of section 3.2. The best, VREF 0.8 V
 with the well on node A, gives 2.56 at ss_cold and 3.31 at sf. The SNR row
-is short by about 1 dB at every corner. The flatness of R_AB is over its
+is short by about 1 dB at every corner, and its one attempt of section 4
+costs the derivative row at ss_cold. The flatness of R_AB is over its
 budget. The netlist is still written from the design file's hand sizes,
 not from the sizing, and the sizing does not yet write the gain ladder from
 the corners' threshold spread.

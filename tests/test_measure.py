@@ -521,6 +521,8 @@ BREAKS = [
     ("5 columns",    "dc",    "dc_lowest.txt",     100,  lambda line: line + " 1.0",                "5 columns"),
     ("off grid",     "dc",    "dc_lowest.txt",     100,  off_grid,                                  "i-sweep .* off the grid"),
     ("supply sign",  "dc",    "dc_ladder01.txt",   30,   lambda line: line.replace(" 5.0", "-5.0"), "isupply"),
+    ("vout2 far",    "dc",    "dc_ladder01.txt",   40,   lambda line: " ".join(line.split()[:2] + ["-4.03973275e+03"] + line.split()[3:]), "vout2 of -4039.73 V lies outside"),
+    ("vout1 high",   "dc",    "dc_nominal.txt",    60,   second_word("2.50100000e+00"),             "vout1 of 2.501 V lies outside"),
     ("noise nan",    "noise", "dc_ladder03.txt",   2,    second_word("NaN"),                        "not finite"),
     ("missing ac",   "noise", "ac_nominal.txt",    None, None,                                      "no file"),
     ("noise line",   "noise", "noise_lowest.txt",  10,   second_word("1.0e-08.5"),                  "unparsed line"),
