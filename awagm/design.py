@@ -115,6 +115,18 @@ def _table(data, key, where, name):
     return data[key]
 
 
+def _kit_name(entry, key, where, known, what):
+    """A name that the kit knows, such as a flavour or a resistor."""
+    value = entry.get(key)
+    if not isinstance(value, str):
+        raise DesignError(f"{where}: {key} = {value!r} is not a {what}")
+    try:
+        known(value)
+    except kits.KitError as error:
+        raise DesignError(f"{where}: {error}") from error
+    return value
+
+
 def _device(table, name, drain, gate, source, body, path, kit, section="stage"):
     where = f"{path} [{section}.{name}]"
     entry = _table(table, name, f"{path} [{section}]", f"{section}.{name}")
@@ -130,13 +142,7 @@ def _device(table, name, drain, gate, source, body, path, kit, section="stage"):
         raise DesignError(f"{where}: well = {body!r} must be VDD or VREF1")
 
     # flavour
-    flavour = entry.get("flavour")
-    if not isinstance(flavour, str):
-        raise DesignError(f"{where}: flavour = {flavour!r} is not a device name")
-    try:
-        kit.model(flavour)
-    except kits.KitError as error:
-        raise DesignError(f"{where}: {error}") from error
+    flavour = _kit_name(entry, "flavour", where, kit.model, "device name")
     if kit.is_pmos(flavour) != (body != "VSS"):
         raise DesignError(f"{where}: {flavour} does not fit a device whose body is {body}")
 
@@ -169,14 +175,18 @@ def _check_matched(stage, table, path):
                               f"times the {reference.total_width:g} um of {other}")
 
 
-def load_stage(path, kit):
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"no design file at {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from error
+
+
+def load_stage(path, kit):
+    path, data = _read(path)
     table = _table(data, "stage", str(path), "stage")
 
     # devices and bias
@@ -227,13 +237,7 @@ def _setting(value, name, where):
 
 def load_gain(path):
     """Gain settings in the benches' order: lowest, nominal, then the ladder."""
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"no design file at {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from error
+    path, data = _read(path)
     where = f"{path} [gain]"
     table = _table(data, "gain", str(path), "gain")
     unknown = sorted(set(table) - {"lowest", "nominal", "ladder", "reason"})
@@ -320,8 +324,7 @@ def _stage_copy(stage, number, input_fingers):
 
 def load_neuron(path, kit):
     stage = load_stage(path, kit)
-    path = Path(path)
-    data = tomllib.loads(path.read_text())
+    path, data = _read(path)
     where = f"{path} [neuron]"
     table = _table(data, "neuron", str(path), "neuron")
     known = set(NEURON_KEYS) | {"reason", "load"} | {row[0] for row in RAB_DEVICES}
@@ -345,13 +348,7 @@ def load_neuron(path, kit):
     unknown = sorted(set(load) - set(RESISTOR_KEYS))
     if unknown:
         raise DesignError(f"{where}.load: unknown key {unknown[0]!r}")
-    kind = load.get("model")
-    if not isinstance(kind, str):
-        raise DesignError(f"{where}.load: model = {kind!r} is not a resistor name")
-    try:
-        kit.resistor(kind)
-    except kits.KitError as error:
-        raise DesignError(f"{where}.load: {error}") from error
+    kind = _kit_name(load, "model", f"{where}.load", kit.resistor, "resistor name")
     length = _number(load, "l", f"{where}.load")
     resistors = tuple(Resistor(f"load{number}", kind, length, f"VOUT{number}", "VSS", "VSS") for number in (1, 2))
 
