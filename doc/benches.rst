@@ -172,8 +172,8 @@ point fails at most points once R_AB's devices sit near VDS = 0, and each
 point falls back to gmin stepping, which makes a sweep many times slower.
 The benches set ``.option noopiter``, so that each point goes straight to
 gmin stepping and spends no iterations on a Newton step that fails. A run of
-the dc bench then takes 28 s and one of the noise bench 30 s at tt, measured
-with ``signoff sim`` on one core each.
+the dc bench then takes 30 s and one of the noise bench 29 s at tt, for all
+16 settings, measured with ``signoff sim`` on one core each.
 
 The cause inside ngspice was not found. The same sweep with an ideal 30 kΩ
 in place of R_AB, or with R_AB alone on ideal sources, needs gmin stepping
