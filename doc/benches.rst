@@ -48,9 +48,11 @@ VOUT2 = −4040 V, when the bias device and tails were 0.84/4 µm at sf.
 
 The gain settings are fixed in ``design/sigmoid_neuron.toml``. The lowest
 gain has VN = 1.8 V and VP = 0, the nominal setting VN = 1.70 V and
-VP = 0.10 V, and a ladder of 14 settings moves both gates toward mid-rail in
-30 mV steps, to VN = 1.38 V and VP = 0.42 V. Each bench runs all 16 settings
-in one ngspice process and writes one file a setting into its run folder.
+VP = 0.10 V. A ladder of 16 settings then moves VN down by 32 mV and VP up
+by 20 mV a step for 11 steps, to VN = 1.448 V and VP = 0.22 V, and VP alone
+by 40 mV a step for 5 more, to 0.42 V (Pair and R_AB study, section 3.3).
+Each bench runs all 18 settings in one ngspice process and writes one file a
+setting into its run folder.
 
 The noise bench finds the peak of D = VOUT1 − VOUT2 in each setting's
 sweep, sets IIN there, and runs a noise analysis of v(VOUT1, VOUT2) from
@@ -132,32 +134,32 @@ fall by 3 dB up to 1 GHz.
 ===========================
 
 The figures below are those of the cell on its schematic, made by ``signoff
-run signoff/sigmoid_neuron.toml`` on the design of the commit that gave R_AB's
-PMOS its well on node A. The first cut, with that PMOS in the common well, is
-the first option of the Pair and R_AB study, section 3.2. Figures outside
+run signoff/sigmoid_neuron.toml`` on the design of the commit that gave the
+ladder its bend. The first cut, with R_AB's PMOS in the common well, is the
+first option of the Pair and R_AB study, section 3.2. Figures outside
 their rows are marked with an asterisk.
 
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 Corner       Sigmoid    Derivative  Gain     Midpoint     Supply    SNR      Bandwidth
              error (%)  error (%)   ratio    shift (µA)   (µA)      (dB)     (MHz)
 ===========  =========  ==========  =======  ===========  ========  =======  =========
-tt           2.30       7.91        6.96     −0.047       16.93     38.33*   1.79
-ss_cold      1.57       7.84        2.56*    −0.021       16.49     38.18*   4.60
-ff_hot       1.09       7.59        5.39     −0.075       17.14     38.69*   2.57
-sf           1.88       7.64        3.31*    −0.043       17.20     38.51*   3.65
-fs           1.42       7.35        5.19     −0.042       16.67     38.67*   2.60
+tt           1.88       7.52        6.12     −0.047       16.91     38.42*   2.06
+ss_cold      2.06       7.84        4.02     −0.021       16.49     38.24*   2.82
+ff_hot       0.89       7.59        4.11     −0.075       17.12     38.69*   3.40
+sf           1.95       7.49        4.77     −0.043       17.18     38.42*   2.43
+fs           1.56       7.35        6.33     −0.042       16.66     38.56*   2.12
 Limit        at most 4  at most 8   at       −1 to 1      at most   at       at least
                                     least 4               20        least    1
                                                                     40
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 
-The highest setting is ladder step 12 at tt, 6 at ss_cold, 14 at ff_hot, 9
-at sf and 12 at fs.
+The highest setting is ladder step 14 at tt, 8 at ss_cold, 16 at ff_hot, 11
+at sf and 16 at fs.
 
 Over 40 mismatch samples at tt the midpoint shift has a mean of −0.050 µA
 and a σ of 0.040 µA, so the mean ± 3σ spans −0.171 to 0.070 µA, inside
-±1 µA. The derivative error has a mean of 67.2 % and a σ of 38.0 %, and
-only 2 samples hold it within 8 %. The mean + 3σ is 181.2 %. In 6 samples D
+±1 µA. The derivative error has a mean of 67.1 % and a σ of 38.1 %, and
+only 2 samples hold it within 8 %. The mean + 3σ is 181.3 %. In 6 samples D
 runs against the sigmoid's slope and the snr prints −100 dB. The other 34
 give 38.8 dB on average and 31.1 dB at the least. The mean − 3σ of all 40 is
 −133.0 dB. The difference between the two stages, in offset and in gain,

@@ -63,10 +63,10 @@ finding is closed once all of those exist, and each open finding is an
        process.
      - Measure tests for an unbounded A and a narrow transition, and
        gain_ratio at every corner.
-     - Closed. The ladder of 14 settings runs in one ngspice process, and
-       tests/test_measure.py holds both cases. gain_ratio is measured at
-       every corner on the schematic and misses at ss_cold and sf (Benches,
-       section 5), an open row of its own.
+     - Closed. The ladder of 16 settings runs in one ngspice process, and
+       tests/test_measure.py holds both cases. gain_ratio holds at every
+       corner on the schematic, with 4.02 at ss_cold the least (Benches,
+       section 5).
    * - R5
      - With the kit's real noise the SNR is 35.5 dB at ff_hot.
      - blocker

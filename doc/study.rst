@@ -100,7 +100,38 @@ and ``design/sigmoid_neuron.toml`` holds it. At VREF 0.9 V the lowest
 setting already misses the derivative row at most corners, and at ss_cold
 with the well on A the fit of one setting fails outright.
 
-3.3 Flatness
+3.3 Gain ladder
+---------------
+
+With both gates moving 30 mV a step, the PMOS of R_AB runs out of overdrive
+at ss_cold and sf after 5 to 7 steps, and the derivative row ends the
+ladder there, at a gain ratio of 2.56 and 3.31. The NMOS runs out first at
+ff_hot and fs. Three ladders were compared, from the tables by
+``build/venv/bin/python doc/runs/ladder_study.py`` and on the dc bench of
+the whole cell by ``signoff sim signoff/sigmoid_neuron.toml dc --schematic
+--samples 0`` on a copy of the project whose design file held each ladder.
+The equal ladder is the chosen option of section 3.2. The second moves VN by
+32 mV and VP by 20 mV a step, near the ratio of the two overdrives at
+ss_cold, for 16 steps. The third, the bent ladder, takes 11 such steps and
+then 5 steps of 40 mV on VP alone. The gain ratio and the highest step of
+each are given in the table below.
+
+============  =============  ==============  =============
+Corner        Equal, 30 mV   32 and 20 mV    Bent
+============  =============  ==============  =============
+tt            6.96 (12)      4.81 (12)       6.12 (14)
+ss_cold       2.56 (6)       4.02 (8)        4.02 (8)
+ff_hot        5.39 (14)      3.25 (13)       4.11 (16)
+sf            3.31 (9)       4.77 (11)       4.77 (11)
+fs            5.19 (12)      3.16 (11)       6.33 (16)
+============  =============  ==============  =============
+
+The bent ladder reaches a gain ratio of 4 at every corner, while the
+derivative error stays at or below 7.84 %. It is the choice, and
+``design/sigmoid_neuron.toml`` holds it. Its margin at ss_cold is small,
+4.02 against 4.
+
+3.4 Flatness
 ------------
 
 ``awagm size`` gives the incremental R_AB of the chosen option at the lowest
@@ -176,11 +207,10 @@ at ff_hot, so the top of the swing stays 0.72 V below VDD at ss_cold.
 6. Open items
 =============
 
-The gain_ratio row is met on the dc bench at tt, ff_hot and fs only. The
-attempts so far are the four options of section 3.2. The best, VREF 0.8 V
-with the well on node A, gives 2.56 at ss_cold and 3.31 at sf. The SNR row
-is short by about 1 dB at every corner, and its one attempt of section 4
-costs the derivative row at ss_cold. The flatness of R_AB is over its
+The gain_ratio row holds at every corner on the schematic with the bent
+ladder of section 3.3, with 4.02 at ss_cold the least. The SNR row is short
+by about 1 dB at every corner, and its one attempt of section 4 costs the
+derivative row at ss_cold. The flatness of R_AB is over its
 budget. The netlist is still written from the design file's hand sizes,
 not from the sizing, and the sizing does not yet write the gain ladder from
 the corners' threshold spread.
