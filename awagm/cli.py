@@ -56,7 +56,7 @@ def main(argv=None):
         # sizing report
         if arguments.command == "size":
             corners = tables.read_corners(arguments.limits)
-            report = size.size(neuron, corners, loaded, arguments.limits, f"{arguments.build}/tables")
+            report = size.size(neuron, corners, loaded, f"{arguments.build}/tables")
             path = size.write(report, f"{arguments.build}/design/sigmoid_neuron.json")
             print(f"awagm size: wrote {path}")
             return 0

@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.special import expit
 
-from awagm import design
+from awagm import design, tables
 
 # ----------------------------------------------------------------------------
 # Bench output
@@ -234,11 +233,9 @@ def read_limits(path):
     """Largest sigmoid and derivative errors, from the limits rows of those names."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise MeasureError(f"no limits file at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path} is not valid TOML: {error}") from None
+        data = tables.read_limits(path)
+    except tables.TablesError as error:
+        raise MeasureError(str(error)) from None
     rows = data.get("spec", [])
     if not isinstance(rows, list):
         raise MeasureError(f"{path}: spec is not a list of [[spec]] tables")

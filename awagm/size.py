@@ -5,7 +5,6 @@
 import json
 import subprocess
 import tempfile
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
@@ -25,12 +24,6 @@ class SizeError(Exception):
 # ----------------------------------------------------------------------------
 # Load resistor
 # ----------------------------------------------------------------------------
-
-
-def read_passive_corners(path=tables.LIMITS):
-    """Resistor corner of each corner of the limits file, nom where none is given."""
-    limits = tomllib.loads(Path(path).read_text())
-    return {entry["name"]: entry.get("res", "nom") for entry in limits.get("corner", [])}
 
 
 def resistor_deck(neuron, settings, res, kit):
@@ -59,12 +52,11 @@ def resistor_deck(neuron, settings, res, kit):
     ])
 
 
-def load_resistance(neuron, corners, kit, limits=tables.LIMITS):
+def load_resistance(neuron, corners, kit):
     """Each corner's load resistance in ohm, one ngspice run a corner."""
-    passive = read_passive_corners(limits)
 
     def run(name):
-        res = {"high": "high", "low": "low"}.get(passive.get(name, "nom"), "nom")
+        res = {"high": "high", "low": "low"}.get(corners[name]["res"], "nom")
         with tempfile.TemporaryDirectory() as folder:
             deck = Path(folder) / "load.sp"
             deck.write_text(resistor_deck(neuron, corners[name], res, kit))
@@ -146,8 +138,8 @@ def corner_report(neuron, corner, load, root=tables.TABLES):
     }
 
 
-def size(neuron, corners, kit, limits=tables.LIMITS, root=tables.TABLES):
-    load = load_resistance(neuron, corners, kit, limits)
+def size(neuron, corners, kit, root=tables.TABLES):
+    load = load_resistance(neuron, corners, kit)
     margin = operating.check_headroom(neuron, corners, load, root)
     report = {
         "step":            neuron.step,

@@ -67,8 +67,8 @@ NOISE     = ("thermal", "flicker")
 DERIVED   = ("gm_id", "gm_gds", "ft")
 QUANTITIES = MAIN + NOISE + DERIVED
 
-# Interpolate these as logarithms wherever both neighbours are positive,
-# because they change by decades over the VGS grid in weak inversion.
+# Interpolate these as logarithms over VGS and VSB wherever both neighbours
+# are positive, because they change by decades there in weak inversion.
 LOGARITHMIC = {"id", "gm", "gds", "gmb", "thermal", "flicker"}
 
 
@@ -85,19 +85,25 @@ def lengths(flavour):
     return tuple(sorted({max(length, shortest) for length in LENGTHS}))
 
 
-def read_corners(path=LIMITS):
+def read_limits(path=LIMITS):
+    """The limits file as a table."""
     path = Path(path)
     try:
-        limits = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise TablesError(f"no limits file at {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise TablesError(f"{path} is not valid TOML: {error}") from None
+
+
+def read_corners(path=LIMITS):
+    """Each corner of the limits file, its resistors nominal where it names none."""
+    limits = read_limits(path)
     corners = {}
     for entry in limits.get("corner", []):
         try:
             corners[entry["name"]] = {"process": entry["process"], "temp": float(entry["temp"]),
-                                      "vdd": float(entry["vdd"])}
+                                      "vdd": float(entry["vdd"]), "res": entry.get("res", "nom")}
         except (KeyError, TypeError, ValueError):
             raise TablesError(f"{path}: corner {entry!r} lacks name, process, temp or vdd") from None
     if not corners:

@@ -7,6 +7,7 @@ import re
 import pytest
 
 from awagm import design
+from conftest import edited_case
 
 LOAD    = 'flavour    = "pfet_01v8"\nw          = 1.0\nl          = 2.0'
 TAIL    = '[stage.tail]\nflavour    = "nfet_01v8"\nw          = 1.0'
@@ -47,11 +48,7 @@ BAD_EDITS = (
 
 
 def edited(cases, tmp_path, old, new):
-    text = (cases / "stage_good.toml").read_text()
-    assert old in text
-    path = tmp_path / "stage.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_case("stage_good.toml", tmp_path, old, new)
 
 
 def resized(cases, tmp_path, names, key, value, text=None):

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from awagm import design, measure, netlist
+from conftest import edited_case
 
 
 @pytest.fixture
@@ -17,11 +18,7 @@ def neuron(kit, cases):
 
 
 def edited(cases, tmp_path, old, new):
-    text = (cases / "neuron_good.toml").read_text()
-    assert old in text
-    path = tmp_path / "neuron.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_case("neuron_good.toml", tmp_path, old, new)
 
 
 # ----------------------------------------------------------------------------

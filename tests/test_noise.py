@@ -9,10 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from awagm import design, measure, noise, operating, tables
-from awagm import kit as kits
+from awagm import measure, noise, operating, tables
+from conftest import require_tables
 
-BUILT = Path(__file__).parent.parent / "build" / "tables"
 CASES = Path(__file__).parent / "cases"
 BENCH = CASES / "neuron_noise"
 LOAD  = 250e3      # ohm, each output at tt
@@ -21,17 +20,12 @@ DB    = 2.0        # agreement with the bench
 
 @pytest.fixture(scope="module")
 def built():
-    # The tables come from make design; a missing one fails here, it is not skipped.
-    for flavour in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"):
-        assert tables.table_path(flavour, "tt", BUILT).is_file(), \
-            f"no table for {flavour} at tt; run make design first"
-    return BUILT
+    return require_tables(("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"), ("tt",))
 
 
 @pytest.fixture(scope="module")
-def neuron():
-    # the sizes the bench case ran on, kept apart from the design as it moves on
-    return design.load_neuron(CASES / "neuron_first_cut.toml", kits.load())
+def neuron(first_cut):
+    return first_cut
 
 
 @pytest.fixture(scope="module")

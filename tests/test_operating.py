@@ -2,16 +2,13 @@
 # test_operating.py    operating points and headroom of the neuron
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from awagm import design, operating, tables
+from awagm import operating, tables
 from awagm import kit as kits
+from conftest import require_tables
 
-BUILT   = Path(__file__).parent.parent / "build" / "tables"
-CASES   = Path(__file__).parent / "cases"
 LOAD    = 250e3      # ohm, each output at tt
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 
@@ -25,17 +22,12 @@ PAIR_RUN = {
 
 @pytest.fixture(scope="module")
 def built():
-    # The tables come from make design; a missing one fails here, it is not skipped.
-    for flavour in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"):
-        for corner in CORNERS:
-            assert tables.table_path(flavour, corner, BUILT).is_file(), \
-                f"no table for {flavour} at {corner}; run make design first"
-    return BUILT
+    return require_tables(("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"), CORNERS)
 
 
 @pytest.fixture(scope="module")
-def neuron():
-    return design.load_neuron(CASES / "neuron_first_cut.toml", kits.load())
+def neuron(first_cut):
+    return first_cut
 
 
 @pytest.fixture(scope="module")

@@ -43,14 +43,14 @@ def test_load_resistance_against_the_kit_formula(cell, corners, kit_module, corn
     width = 0.69 - 0.056
     body = sheet * (resistor.length - 0.0592) / width
     heads = 2 * 188.2 / (width + 1.41)
-    measured = size.load_resistance(cell, {corner: corners[corner]}, kit_module, LIMITS)[corner]
+    measured = size.load_resistance(cell, {corner: corners[corner]}, kit_module)[corner]
     assert measured == pytest.approx(body + heads, rel=0.005)
 
 
 def test_load_resistance_without_ngspice_output_fails(cell, corners, kit_module, monkeypatch):
     monkeypatch.setattr(size, "resistor_deck", lambda *arguments: "* no resistor\nxload top 0 0 nokit\n.end\n")
     with pytest.raises(size.SizeError, match="no load resistance at tt"):
-        size.load_resistance(cell, {"tt": corners["tt"]}, kit_module, LIMITS)
+        size.load_resistance(cell, {"tt": corners["tt"]}, kit_module)
 
 
 # ----------------------------------------------------------------------------
@@ -89,7 +89,7 @@ def test_eq8_stands_beside_the_tables(cell):
 
 
 def test_report_holds_every_device_at_every_corner(cell, corners, kit_module, tmp_path):
-    report = size.size(cell, corners, kit_module, LIMITS, BUILT)
+    report = size.size(cell, corners, kit_module, BUILT)
     path = size.write(report, tmp_path / "sigmoid_neuron.json")
     written = json.loads(path.read_text())
     names = {device.name for device in cell.devices}
