@@ -32,14 +32,14 @@ $(TABLES): awagm/tables.py $(LIMITS) $(VENV)/installed
 plots: tables
 	$(AWAGM) plots
 
-# operating points, R_AB, headroom and noise at every corner
+# sizes from the targets, then operating points, R_AB, headroom and noise at every corner
 size: tables
 	$(AWAGM) --design $(DESIGN) size --limits $(LIMITS)
 
-netlist: install
+netlist: size
 	$(AWAGM) --design $(DESIGN) netlist
 
-layout: install
+layout: size
 	$(AWAGM) --design $(DESIGN) layout
 
 # committed copies of the small views

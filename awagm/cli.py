@@ -18,6 +18,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="awagm", description="gm/ID sizing of the sigmoid neuron")
     parser.add_argument("--design", default=DESIGN, help="sizing input (TOML)")
     parser.add_argument("--build", default="build", help="build folder")
+    parser.add_argument("--sizing", help="sizing that netlist and layout read (default: BUILD/design/sigmoid_neuron.json)")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist", help="write the schematic netlists and benches")
     commands.add_parser("layout", help="draw the layouts")
@@ -50,22 +51,28 @@ def main(argv=None):
                 print(f"awagm plots: wrote {path}")
             return 0
 
-        neuron = design.load_neuron(arguments.design, loaded)
-        stage = neuron.stage
-
-        # sizing report
+        # sizes from the targets, and the sizing report
+        sizing = arguments.sizing or f"{arguments.build}/design/sigmoid_neuron.json"
         if arguments.command == "size":
             corners = tables.read_corners(arguments.limits)
-            report = size.size(neuron, corners, loaded, f"{arguments.build}/tables")
-            path = size.write(report, f"{arguments.build}/design/sigmoid_neuron.json")
-            print(f"awagm size: wrote {path}")
+            root = f"{arguments.build}/tables"
+            path, data = design.read(arguments.design)
+            resolved, targets = size.resolve(data, path, loaded, corners, tables.read_limits(arguments.limits), root)
+            neuron = design.load_neuron(path, loaded, resolved)
+            report = size.size(neuron, corners, loaded, root)
+            report.update(design=resolved, targets=targets, source=str(path))
+            print(f"awagm size: wrote {size.write(report, sizing)}")
             return 0
+
+        neuron = design.load_neuron(sizing, loaded)
+        stage = neuron.stage
 
         # schematic
         if arguments.command == "netlist":
-            for path in netlist.write(neuron, arguments.design, f"{arguments.build}/netlist", loaded):
+            source = f"the sizing of {arguments.design}"
+            for path in netlist.write(neuron, source, f"{arguments.build}/netlist", loaded):
                 print(f"awagm netlist: wrote {path}")
-            for path in netlist.write_benches(neuron, arguments.design, f"{arguments.build}/benches"):
+            for path in netlist.write_benches(neuron, source, f"{arguments.build}/benches"):
                 print(f"awagm netlist: wrote {path}")
 
         # layout

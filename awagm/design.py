@@ -2,6 +2,7 @@
 # design.py    sizing input and topology of the sigmoid stage
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import tomllib
 from dataclasses import dataclass, replace
@@ -79,6 +80,9 @@ STAGE_KEYS = {
 }
 DEVICE_KEYS = ("flavour", "w", "l", "fingers", "reason")
 
+# keys of the design file that the sizing replaces
+TARGETS = ("gm_id", "step", "swing", "margin")
+
 # device       matched to
 MATCHED = {
     "reference": "input",
@@ -115,6 +119,16 @@ def _table(data, key, where, name):
     return data[key]
 
 
+def _refuse_unknown(table, known, where):
+    unknown = sorted(set(table) - set(known))
+    if not unknown:
+        return
+    if unknown[0] in TARGETS:
+        raise DesignError(f"{where}: {unknown[0]} is a target that awagm size turns into a size; "
+                          f"load the sizing written from this file")
+    raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+
+
 def _kit_name(entry, key, where, known, what):
     """A name that the kit knows, such as a flavour or a resistor."""
     value = entry.get(key)
@@ -132,9 +146,7 @@ def _device(table, name, drain, gate, source, body, path, kit, section="stage"):
     entry = _table(table, name, f"{path} [{section}]", f"{section}.{name}")
     allowed = set(DEVICE_KEYS) | ({"ratio"} if section == "stage" and name in MATCHED else set())
     allowed |= {"well"} if (section, name) == ("neuron", "rab_p") else set()
-    unknown = sorted(set(entry) - allowed)
-    if unknown:
-        raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+    _refuse_unknown(entry, allowed, where)
 
     # R_AB's PMOS may sit in a well of its own on node A
     body = entry.get("well", body)
@@ -175,25 +187,34 @@ def _check_matched(stage, table, path):
                               f"times the {reference.total_width:g} um of {other}")
 
 
-def _read(path):
+def read(path, data=None):
+    """The design's tables, from its TOML file or from the sizing written from it."""
     path = Path(path)
+    if data is not None:
+        return path, data
     if not path.is_file():
         raise DesignError(f"no design file at {path}")
+    if path.suffix == ".json":
+        try:
+            sized = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise DesignError(f"{path}: {error}") from error
+        if not isinstance(sized, dict) or not isinstance(sized.get("design"), dict):
+            raise DesignError(f"{path}: no sized design; run awagm size")
+        return path, sized["design"]
     try:
         return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from error
 
 
-def load_stage(path, kit):
-    path, data = _read(path)
+def load_stage(path, kit, data=None):
+    path, data = read(path, data)
     table = _table(data, "stage", str(path), "stage")
 
     # devices and bias
     devices = tuple(_device(table, *row, path, kit) for row in STAGE_DEVICES)
-    unknown = sorted(set(table) - set(STAGE_KEYS) - {device.name for device in devices})
-    if unknown:
-        raise DesignError(f"{path} [stage]: unknown key {unknown[0]!r}")
+    _refuse_unknown(table, set(STAGE_KEYS) | {device.name for device in devices}, f"{path} [stage]")
     values = {key: _number(table, key, f"{path} [stage]", kind, lowest, highest)
               for key, (kind, lowest, highest) in STAGE_KEYS.items()}
     stage = Stage(devices=devices, **values)
@@ -235,14 +256,12 @@ def _setting(value, name, where):
     return Setting(name, vn, vp)
 
 
-def load_gain(path):
+def load_gain(path, data=None):
     """Gain settings in the benches' order: lowest, nominal, then the ladder."""
-    path, data = _read(path)
+    path, data = read(path, data)
     where = f"{path} [gain]"
     table = _table(data, "gain", str(path), "gain")
-    unknown = sorted(set(table) - {"lowest", "nominal", "ladder", "reason"})
-    if unknown:
-        raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+    _refuse_unknown(table, {"lowest", "nominal", "ladder", "reason"}, where)
     for key in ("lowest", "nominal", "ladder"):
         if key not in table:
             raise DesignError(f"{where}: missing key {key!r}")
@@ -322,15 +341,13 @@ def _stage_copy(stage, number, input_fingers):
     return devices
 
 
-def load_neuron(path, kit):
-    stage = load_stage(path, kit)
-    path, data = _read(path)
+def load_neuron(path, kit, data=None):
+    stage = load_stage(path, kit, data)
+    path, data = read(path, data)
     where = f"{path} [neuron]"
     table = _table(data, "neuron", str(path), "neuron")
     known = set(NEURON_KEYS) | {"reason", "load"} | {row[0] for row in RAB_DEVICES}
-    unknown = sorted(set(table) - known)
-    if unknown:
-        raise DesignError(f"{where}: unknown key {unknown[0]!r}")
+    _refuse_unknown(table, known, where)
     values = {key: _number(table, key, where, kind, lowest, highest)
               for key, (kind, lowest, highest) in NEURON_KEYS.items()}
 
@@ -345,9 +362,7 @@ def load_neuron(path, kit):
 
     # output loads, one a stage
     load = _table(table, "load", where, "neuron.load")
-    unknown = sorted(set(load) - set(RESISTOR_KEYS))
-    if unknown:
-        raise DesignError(f"{where}.load: unknown key {unknown[0]!r}")
+    _refuse_unknown(load, RESISTOR_KEYS, f"{where}.load")
     kind = _kit_name(load, "model", f"{where}.load", kit.resistor, "resistor name")
     length = _number(load, "l", f"{where}.load")
     resistors = tuple(Resistor(f"load{number}", kind, length, f"VOUT{number}", "VSS", "VSS") for number in (1, 2))
@@ -355,5 +370,5 @@ def load_neuron(path, kit):
     bias = stage.device("bias")
     devices = (tuple(rab) + (bias,) + tuple(_stage_copy(stage, 1, reference.fingers))
                + tuple(_stage_copy(stage, 2, values["stage2_input_fingers"])))
-    return Neuron(stage=stage, devices=devices, resistors=resistors, settings=load_gain(path), **values)
+    return Neuron(stage=stage, devices=devices, resistors=resistors, settings=load_gain(path, data), **values)
 

@@ -19,7 +19,7 @@ from awagm import design, tables
 # Bench output
 # ----------------------------------------------------------------------------
 
-DESIGN = "design/sigmoid_neuron.toml"
+DESIGN = "build/design/sigmoid_neuron.json"
 LIMITS = "signoff/sigmoid_neuron.limits.toml"
 
 SWEEP_FIRST     = -5.0         # uA
@@ -592,7 +592,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m awagm.measure",
                                      description="figures of the sigmoid neuron's dc and noise benches")
     parser.add_argument("bench", choices=("dc", "noise"), help="bench whose run folder SIGNOFF_DIR holds")
-    parser.add_argument("--design", default=DESIGN, help="sizing input that lists the gain settings")
+    parser.add_argument("--design", default=DESIGN, help="sizing that lists the gain settings")
     parser.add_argument("--limits", default=LIMITS, help="limits file of the error rows")
     arguments = parser.parse_args(argv)
     notes = []

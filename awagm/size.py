@@ -2,19 +2,32 @@
 # size.py    sizing report of the neuron from the tables
 # ----------------------------------------------------------------------------
 
+import copy
 import json
+import math
 import subprocess
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
+from awagm import design
 from awagm import neuron as equations
 from awagm import noise, operating, tables
 
 OUTPUT  = "build/design/sigmoid_neuron.json"
 PROBE   = 1e-6        # A through the load resistor
 RESULT  = "awagm load resistance"
+
+SIZING_CORNER = "tt"
+PASSES        = 20                 # fixed-point passes of a bias estimate
+LENGTHS       = (20.0, 200.0)      # um, two load resistors that fix its line
+LENGTH_STEP   = 0.1                # um
+GATE_STEP     = 0.001              # V, ladder settings
+RISE_STEP     = 0.01               # of R_AB, between the ladders tried
+RISE_LIMIT    = 2.0                # of R_AB, the coarsest step tried
+TRAVEL        = 0.5                # V, longest move of one ladder step
+BISECTIONS    = 16                 # of TRAVEL, 8 uV against the 1 mV gate step
 
 
 class SizeError(Exception):
@@ -26,9 +39,8 @@ class SizeError(Exception):
 # ----------------------------------------------------------------------------
 
 
-def resistor_deck(neuron, settings, res, kit):
+def resistor_deck(resistor, settings, res, kit):
     combined = kit.tech / "combined"
-    resistor = neuron.resistors[0]
     return "\n".join([
         "* load resistor of one stage",
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
@@ -52,14 +64,15 @@ def resistor_deck(neuron, settings, res, kit):
     ])
 
 
-def load_resistance(neuron, corners, kit):
+def load_resistance(neuron, corners, kit, resistor=None):
     """Each corner's load resistance in ohm, one ngspice run a corner."""
+    resistor = neuron.resistors[0] if resistor is None else resistor
 
     def run(name):
         res = {"high": "high", "low": "low"}.get(corners[name]["res"], "nom")
         with tempfile.TemporaryDirectory() as folder:
             deck = Path(folder) / "load.sp"
-            deck.write_text(resistor_deck(neuron, corners[name], res, kit))
+            deck.write_text(resistor_deck(resistor, corners[name], res, kit))
 
             # Read the kit in the mode that signoff gives it for sky130.
             (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\n")
@@ -78,6 +91,254 @@ def load_resistance(neuron, corners, kit):
 
     with ThreadPoolExecutor(max_workers=tables.workers()) as pool:
         return dict(zip(corners, pool.map(run, corners)))
+
+
+# ----------------------------------------------------------------------------
+# Transistors from targets
+# ----------------------------------------------------------------------------
+
+
+def _target(entry, key, where):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizeError(f"{where}: {key} = {value!r} is not a positive number")
+    return float(value)
+
+
+def diode_gate(entry, gm_id, root):
+    """VGS of a diode-connected device at a gm/ID, where VDS = VGS."""
+    gate = 0.9
+    for _ in range(PASSES):
+        gate = tables.vgs_for(entry["flavour"], SIZING_CORNER, gm_id, gate, 0.0, entry["l"], root)
+    return gate
+
+
+def pair_gate(entry, gm_id, vref, drain, root):
+    """VGS of a pair device at balance, its source on the tail node VREF - VGS."""
+    gate = 0.5
+    for _ in range(PASSES):
+        source = vref - gate
+        gate = tables.vgs_for(entry["flavour"], SIZING_CORNER, gm_id, drain - source, source, entry["l"], root)
+    return gate
+
+
+def fingers_for(entry, current, vgs, vds, vsb, root, where):
+    """Fingers of the entry's width that carry a current at a bias."""
+    width = tables.width_for(entry["flavour"], SIZING_CORNER, current, vgs, vds, vsb, entry["l"], root)
+    fingers = max(1, round(width / entry["w"]))
+    return fingers, {"width": width, "fingers": fingers, "vgs": vgs}
+
+
+def _entries(table, names, where):
+    """Device tables that name a flavour, a finger width and a length."""
+    for name in names:
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise SizeError(f"{where}: no [{name}] table")
+        if not isinstance(entry.get("flavour"), str):
+            raise SizeError(f"{where}.{name}: flavour = {entry.get('flavour')!r} is not a device name")
+        for key in ("w", "l"):
+            _target(entry, key, f"{where}.{name}")
+
+
+def size_stage(stage, where, vdd, root):
+    """Fingers of the bias, load and input devices from their gm/ID, and of their copies."""
+    found = {}
+    _entries(stage, [row[0] for row in design.STAGE_DEVICES], where)
+    for key in ("ibias", "tail_units", "vref"):
+        _target(stage, key, where)
+    half = stage["tail_units"] * stage["ibias"] / 2
+
+    # Load first, because the pair's drains sit a load diode below VDD.
+    bias, load, pair_input = stage["bias"], stage["load"], stage["input"]
+    gm_id = _target(bias, "gm_id", f"{where}.bias")
+    gate = diode_gate(bias, gm_id, root)
+    bias["fingers"], found["bias"] = fingers_for(bias, stage["ibias"], gate, gate, 0.0, root, where)
+
+    gm_id = _target(load, "gm_id", f"{where}.load")
+    load_gate = diode_gate(load, gm_id, root)
+    load["fingers"], found["load"] = fingers_for(load, half, load_gate, load_gate, 0.0, root, where)
+
+    gm_id = _target(pair_input, "gm_id", f"{where}.input")
+    gate = pair_gate(pair_input, gm_id, stage["vref"], vdd - load_gate, root)
+    source = stage["vref"] - gate
+    pair_input["fingers"], found["input"] = fingers_for(pair_input, half, gate, vdd - load_gate - source,
+                                                        source, root, where)
+    for name in ("bias", "load", "input"):
+        found[name]["gm_id"] = stage[name].pop("gm_id")
+
+    # The tail repeats the bias finger, and matched devices repeat their leader's width.
+    stage["tail"]["fingers"] = stage["tail_units"] * bias["fingers"]
+    for name, leader in design.MATCHED.items():
+        entry, ratio = stage[name], stage[name].get("ratio", 1.0)
+        entry["fingers"] = max(1, round(ratio * stage[leader]["fingers"] * stage[leader]["w"] / entry["w"]))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Step and load from targets
+# ----------------------------------------------------------------------------
+
+
+def size_step(neuron, stage, where):
+    """Stage 2's input fingers for the step d = ln K nearest its target."""
+    step = _target(neuron, "step", where)
+    reference = stage["reference"]["fingers"]
+    neuron["stage2_input_fingers"] = max(1, round(reference * math.exp(-neuron.pop("step"))))
+    return {"target": step, "fingers": neuron["stage2_input_fingers"],
+            "step": math.log(reference / neuron["stage2_input_fingers"])}
+
+
+def size_load(resolved, path, kit, corners, root):
+    """Load resistor length that turns the full output current at tt into the target swing."""
+    load = resolved["neuron"]["load"]
+    swing = _target(load, "swing", f"{path} [neuron.load]")
+    typical = {SIZING_CORNER: corners[SIZING_CORNER]}
+
+    # resistance against length, a straight line through two lengths
+    kind = load.get("model")
+    points = [load_resistance(None, typical, kit, design.Resistor("load", kind, length, "VOUT", "VSS", "VSS"))
+              for length in LENGTHS]
+    slope = (points[1][SIZING_CORNER] - points[0][SIZING_CORNER]) / (LENGTHS[1] - LENGTHS[0])
+    offset = points[0][SIZING_CORNER] - slope * LENGTHS[0]
+    if not slope > 0:
+        raise SizeError(f"{path} [neuron.load]: {kind} does not grow with its length at {SIZING_CORNER}")
+
+    # The full output current falls a little as VOUT rises, so repeat.
+    load.pop("swing")
+    load["l"] = LENGTHS[1]
+    for _ in range(PASSES):
+        resistance = offset + slope * load["l"]
+        neuron = design.load_neuron(path, kit, provisional(resolved))
+        cell = operating.solve(neuron, SIZING_CORNER, neuron.vref2, {SIZING_CORNER: resistance}, root=root)
+        full = operating.full_output(neuron, cell, 1, root)
+        load["l"] = round((swing / full - offset) / slope / LENGTH_STEP) * LENGTH_STEP
+        load["l"] = round(load["l"], 6)
+    return {"swing": swing, "length": load["l"], "resistance": offset + slope * load["l"], "full_output": full}
+
+
+def provisional(resolved):
+    """The design with its nominal setting standing in for the ladder not yet written."""
+    data = copy.deepcopy(resolved)
+    data["gain"].setdefault("ladder", [data["gain"]["nominal"]])
+    data["gain"].pop("margin", None)
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Gain ladder from the corners' thresholds
+# ----------------------------------------------------------------------------
+
+
+def gain_target(limits):
+    for row in limits.get("spec", []):
+        if row.get("name") == "gain_ratio" and isinstance(row.get("min"), (int, float)):
+            return float(row["min"])
+    raise SizeError("the limits file has no gain_ratio row with a min")
+
+
+def ratio_at(rab, corner, vn, vp, lowest, root):
+    """R_AB over its lowest value and both overdrives; no ratio where a device is off."""
+    setting = design.Setting("step", vn, vp)
+    overdrive = equations.overdrives(rab, setting, corner, root)
+    if min(overdrive) <= 0:
+        return None, overdrive
+    return 1 / sum(equations.conductances(rab, setting, corner, tables=root)) / lowest[corner], overdrive
+
+
+def path_direction(overdrives):
+    """Move of (VN, VP) a volt of travel, from the least NMOS and PMOS overdrives given."""
+
+    # Shrink the two least overdrives in proportion, so that the corners'
+    # threshold spread sets the path and both devices reach zero together.
+    overdrive_n = min(pair[0] for pair in overdrives)
+    overdrive_p = min(pair[1] for pair in overdrives)
+    if not (overdrive_n > 0 and overdrive_p > 0):
+        raise SizeError(f"no ladder direction from overdrives of {1e3 * overdrive_n:.1f} and "
+                        f"{1e3 * overdrive_p:.1f} mV")
+    total = overdrive_n + overdrive_p
+    return -overdrive_n / total, overdrive_p / total
+
+
+def climb(rab, corners, lowest, target, rise, limit, supply, root):
+    """One ladder whose steps raise no unfinished corner's R_AB by more than rise; None if it falls short."""
+    vn, vp = supply, 0.0
+    steps, reached = [], set()
+    while True:
+        state = {corner: ratio_at(rab, corner, vn, vp, lowest, root) for corner in corners}
+        reached |= {corner for corner, (ratio, _) in state.items() if ratio is not None and ratio >= target}
+        short = [corner for corner in corners if corner not in reached]
+        if not short:
+            return steps
+        if len(steps) == limit or any(state[corner][0] is None for corner in short):
+            return None
+
+        direction = path_direction([state[corner][1] for corner in short])
+
+        def too_far(travel):
+            for corner in short:
+                ratio, _ = ratio_at(rab, corner, vn + direction[0] * travel, vp + direction[1] * travel,
+                                    lowest, root)
+                if ratio is None or ratio > rise * state[corner][0]:
+                    return True
+            return False
+
+        near, far = 0.0, TRAVEL
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (near + far)
+            near, far = (near, middle) if too_far(middle) else (middle, far)
+        vn = round(round((vn + direction[0] * near) / GATE_STEP) * GATE_STEP, 6)
+        vp = round(round((vp + direction[1] * near) / GATE_STEP) * GATE_STEP, 6)
+        if steps and (vn, vp) == steps[-1]:
+            return None
+        steps.append((vn, vp))
+
+
+def size_ladder(resolved, path, kit, corners, limits, root):
+    """The finest ladder, by its largest rise a step, that brings every corner to the target ratio."""
+    gain = resolved["gain"]
+    margin = _target(gain, "margin", f"{path} [gain]")
+    target = gain_target(limits) * margin
+    neuron = design.load_neuron(path, kit, provisional(resolved))
+    rab = equations.rab_of(neuron)
+    supply = gain["lowest"][0]
+    lowest = {corner: equations.resistance(rab, neuron.settings[0], corner, root) for corner in corners}
+
+    # No ladder finer than the target's root of the ladder length can reach it.
+    rise = math.ceil(target ** (1 / design.LADDER_LIMIT) / RISE_STEP) * RISE_STEP
+    while True:
+        steps = climb(rab, corners, lowest, target, rise, design.LADDER_LIMIT, supply, root)
+        if steps is not None:
+            break
+        rise = round(rise + RISE_STEP, 6)
+        if rise > RISE_LIMIT:
+            raise SizeError(f"{path} [gain]: no ladder of at most {design.LADDER_LIMIT} settings brings every "
+                            f"corner to {target:.3g} times its lowest R_AB, with rises of up to "
+                            f"{RISE_LIMIT:g} a step")
+    gain.pop("margin")
+    gain["ladder"] = [list(step) for step in steps]
+    ratios = {corner: [ratio_at(rab, corner, vn, vp, lowest, root)[0] for vn, vp in steps] for corner in corners}
+    return {"target": target, "margin": margin, "rise": rise, "ratios": ratios}
+
+
+def resolve(data, path, kit, corners, limits, root=tables.TABLES):
+    """The design with every target turned into a size, and what each target gave."""
+    resolved = copy.deepcopy(data)
+    where = f"{path} [stage]"
+    for key in ("stage", "neuron", "gain"):
+        if not isinstance(resolved.get(key), dict):
+            raise SizeError(f"{path}: no [{key}] table")
+    if SIZING_CORNER not in corners:
+        raise SizeError(f"the limits file names no corner {SIZING_CORNER}, at which targets are sized")
+    if not isinstance(resolved["neuron"].get("load"), dict):
+        raise SizeError(f"{path}: no [neuron.load] table")
+    vdd = corners[SIZING_CORNER]["vdd"]
+    found = {"corner": SIZING_CORNER}
+    found["devices"] = size_stage(resolved["stage"], where, vdd, root)
+    found["step"] = size_step(resolved["neuron"], resolved["stage"], f"{path} [neuron]")
+    found["load"] = size_load(resolved, path, kit, corners, root)
+    found["ladder"] = size_ladder(resolved, path, kit, corners, limits, root)
+    return resolved, found
 
 
 # ----------------------------------------------------------------------------

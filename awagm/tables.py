@@ -647,7 +647,9 @@ def interpolate(values, axes, point, logarithmic):
 _cache_lock = threading.Lock()
 
 
-@lru_cache(maxsize=8)
+# Hold R_AB's two flavours at all five corners, because the ladder search
+# visits them in turn and a smaller cache reads every table again each time.
+@lru_cache(maxsize=12)
 def _load_cached(path, stamp):
     return Table(path)
 

@@ -14,7 +14,7 @@ from awagm import kit as kits
 
 ROOT   = Path(__file__).parent.parent
 BUILT  = ROOT / "build" / "tables"
-DESIGN = ROOT / "design" / "sigmoid_neuron.toml"
+SIZING = ROOT / "build" / "design" / "sigmoid_neuron.json"
 PAIR   = 27.0       # 1/V, the pair's gm/ID at balance at tt (Stage first cut, section 3.1)
 STEP   = 1e-7       # A, central differences of the direct run
 EDGE   = 1e-3       # V, just past a limit
@@ -31,7 +31,9 @@ def built():
 
 @pytest.fixture
 def cell(kit):
-    return design.load_neuron(DESIGN, kit)
+    # the sizing that make design writes; a missing one fails, it is not skipped
+    assert SIZING.is_file(), f"no sizing at {SIZING}; run make design first"
+    return design.load_neuron(SIZING, kit)
 
 
 @pytest.fixture

@@ -2,6 +2,7 @@
 # test_size.py    sizing report of the neuron
 # ----------------------------------------------------------------------------
 
+import copy
 import json
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from awagm import design, neuron, size, tables
 
 ROOT   = Path(__file__).parent.parent
 DESIGN = ROOT / "design" / "sigmoid_neuron.toml"
+SIZING = ROOT / size.OUTPUT
 LIMITS = ROOT / tables.LIMITS
 BUILT  = ROOT / "build" / "tables"
 
@@ -22,7 +24,9 @@ def corners():
 
 @pytest.fixture(scope="module")
 def cell(kit_module):
-    return design.load_neuron(DESIGN, kit_module)
+    # the sizing that make design writes; a missing one fails, it is not skipped
+    assert SIZING.is_file(), f"no sizing at {SIZING}; run make design first"
+    return design.load_neuron(SIZING, kit_module)
 
 
 @pytest.fixture(scope="module")
@@ -58,13 +62,12 @@ def test_load_resistance_without_ngspice_output_fails(cell, corners, kit_module,
 # ----------------------------------------------------------------------------
 
 
-def test_well_on_vdd_stops_the_sizing_at_ss_cold(kit_module, tmp_path):
+def test_well_on_vdd_stops_the_sizing_at_ss_cold(cell, kit_module):
     # R_AB's PMOS in the common well has no overdrive at ss_cold, as in the first cut
-    text = DESIGN.read_text()
-    assert 'well    = "VREF1"\n' in text
-    path = tmp_path / "design.toml"
-    path.write_text(text.replace('well    = "VREF1"\n', "", 1))
-    cell = design.load_neuron(path, kit_module)
+    _, data = design.read(SIZING)
+    data = copy.deepcopy(data)
+    assert data["neuron"]["rab_p"].pop("well") == "VREF1"
+    cell = design.load_neuron(SIZING, kit_module, data)
     with pytest.raises(neuron.SizingError, match="ss_cold, setting lowest"):
         size.rab_settings(cell, "ss_cold", BUILT)
 

@@ -1,0 +1,232 @@
+# ----------------------------------------------------------------------------
+# test_targets.py    sizes, step, load and ladder from the targets
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from awagm import design, size, tables
+from awagm import neuron as equations
+
+ROOT   = Path(__file__).parent.parent
+DESIGN = ROOT / "design" / "sigmoid_neuron.toml"
+LIMITS = ROOT / tables.LIMITS
+DELTA  = 0.01       # relative current step of the direct gm/ID
+
+
+@pytest.fixture(scope="module")
+def kit_module():
+    from awagm import kit as kits
+    return kits.load()
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return tables.read_corners(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def raw():
+    return design.read(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def resolved(raw, kit_module, corners):
+    from conftest import require_tables
+    root = require_tables(["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"], list(corners))
+    path, data = raw
+    return size.resolve(data, path, kit_module, corners, tables.read_limits(LIMITS), root)
+
+
+def fails(raw, kit_module, corners, edit, error, match):
+    path, data = raw
+    data = copy.deepcopy(data)
+    edit(data)
+    with pytest.raises(error, match=match):
+        size.resolve(data, path, kit_module, corners, tables.read_limits(LIMITS))
+
+
+# ----------------------------------------------------------------------------
+# Transistors
+# ----------------------------------------------------------------------------
+
+
+def test_fingers_follow_the_targets(resolved):
+    data, found = resolved
+    stage = data["stage"]
+    for name in ("bias", "load", "input"):
+        entry = found["devices"][name]
+        assert entry["fingers"] == stage[name]["fingers"] == max(1, round(entry["width"] / stage[name]["w"]))
+        assert "gm_id" not in stage[name]
+    assert stage["tail"]["fingers"] == stage["tail_units"] * stage["bias"]["fingers"]
+    for name, leader in design.MATCHED.items():
+        assert stage[name]["fingers"] == stage[leader]["fingers"]
+
+
+def direct_diode(folder, kit, flavour, width, length, current):
+    """VGS of one diode-connected finger at a current and 1 % above, from ngspice."""
+    lines = [
+        "* one diode",
+        f'.lib "{kit.models}" tt',
+        ".temp 27",
+        f"ibias 0 gate dc {current!r}",
+        f"x1 gate gate 0 0 {kit.model(flavour)} w={width:g} l={length:g}",
+        ".control",
+        "set numdgt=12",
+        "op",
+        "let low = v(gate)",
+        "print low",
+        f"alter ibias dc = {current * (1 + DELTA)!r}",
+        "op",
+        "let high = v(gate)",
+        "print high",
+        ".endc",
+        ".end",
+        "",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "diode.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "diode.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator and name.strip() in ("low", "high"):
+            values[name.strip()] = float(value)
+    assert result.returncode == 0 and set(values) == {"low", "high"}, \
+        f"direct ngspice run failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    return values["low"], values["high"]
+
+
+def test_bias_gm_id_against_ngspice(resolved, raw, kit_module, tmp_path):
+    # One tables-width finger at the bias device's current density must show the target gm/ID.
+    data, found = resolved
+    bias = data["stage"]["bias"]
+    density = data["stage"]["ibias"] / found["devices"]["bias"]["width"]
+    low, high = direct_diode(tmp_path, kit_module, bias["flavour"], tables.WIDTH, bias["l"],
+                             density * tables.WIDTH)
+    gm_id = DELTA / (high - low)
+    assert gm_id == pytest.approx(found["devices"]["bias"]["gm_id"], rel=0.03)
+    assert found["devices"]["bias"]["vgs"] == pytest.approx(low, abs=0.005)
+
+
+def test_step_is_the_nearest_ratio(resolved):
+    data, found = resolved
+    reference = data["stage"]["reference"]["fingers"]
+    fingers = data["neuron"]["stage2_input_fingers"]
+    step = found["step"]["target"]
+    assert abs(math.log(reference / fingers) - step) <= abs(math.log(reference / (fingers + 1)) - step)
+    assert abs(math.log(reference / fingers) - step) <= abs(math.log(reference / (fingers - 1)) - step)
+
+
+# ----------------------------------------------------------------------------
+# Load
+# ----------------------------------------------------------------------------
+
+
+def test_load_length_gives_the_swing(resolved):
+    _, found = resolved
+    load = found["load"]
+    assert load["resistance"] * load["full_output"] == pytest.approx(load["swing"], rel=0.002)
+
+
+def test_load_length_against_ngspice(resolved, kit_module, corners):
+    data, found = resolved
+    resistor = design.Resistor("load", data["neuron"]["load"]["model"], data["neuron"]["load"]["l"], "top", "0", "0")
+    measured = size.load_resistance(None, {"tt": corners["tt"]}, kit_module, resistor)["tt"]
+    assert measured == pytest.approx(found["load"]["resistance"], rel=0.001)
+
+
+# ----------------------------------------------------------------------------
+# Ladder
+# ----------------------------------------------------------------------------
+
+
+def test_every_corner_reaches_the_target_while_on(resolved):
+    _, found = resolved
+    ladder = found["ladder"]
+    for corner, ratios in ladder["ratios"].items():
+        assert max(ratio for ratio in ratios if ratio is not None) >= ladder["target"], corner
+
+
+def test_ladder_moves_each_gate_one_way(resolved):
+    data, _ = resolved
+    ladder = [data["gain"]["lowest"]] + data["gain"]["ladder"]
+    assert all(later[0] <= earlier[0] and later[1] >= earlier[1] for earlier, later in zip(ladder, ladder[1:]))
+    assert len(data["gain"]["ladder"]) <= design.LADDER_LIMIT
+
+
+def test_a_finer_ladder_falls_short(resolved, kit_module, corners):
+    # the chosen rise is the least that reaches the target within the ladder's length
+    data, found = resolved
+    neuron = design.load_neuron(DESIGN, kit_module, data)
+    rab = equations.rab_of(neuron)
+    lowest = {corner: equations.resistance(rab, neuron.settings[0], corner) for corner in corners}
+    finer = round(found["ladder"]["rise"] - size.RISE_STEP, 6)
+    assert size.climb(rab, corners, lowest, found["ladder"]["target"], finer, design.LADDER_LIMIT,
+                      data["gain"]["lowest"][0], tables.TABLES) is None
+
+
+@pytest.mark.parametrize("overdrives", [[(0.30, 0.10), (0.20, 0.40)], [(0.20, 0.40), (0.30, 0.10)]])
+def test_direction_takes_the_least_overdrives_in_either_order(overdrives):
+    vn, vp = size.path_direction(overdrives)
+    assert (vn, vp) == pytest.approx((-2 / 3, 1 / 3))
+
+
+def test_direction_without_overdrive_fails():
+    with pytest.raises(size.SizeError, match="no ladder direction"):
+        size.path_direction([(0.3, 0.1), (0.2, 0.0)])
+
+
+def test_unreachable_ratio_fails(raw, kit_module, corners):
+    fails(raw, kit_module, corners, lambda data: data["gain"].update(margin=100.0), size.SizeError, "no ladder")
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("edit, error, match", [
+    (lambda data: data["stage"]["bias"].pop("gm_id"),          size.SizeError,     "gm_id = None"),
+    (lambda data: data["stage"]["input"].update(gm_id=-26.3),  size.SizeError,     "gm_id = -26.3"),
+    (lambda data: data["stage"]["load"].update(gm_id="eight"), size.SizeError,     "gm_id = 'eight'"),
+    (lambda data: data["stage"]["input"].update(gm_id=40.0),   tables.OutsideGrid, "not reached"),
+    (lambda data: data["stage"].pop("mirror"),                 size.SizeError,     "no \\[mirror\\] table"),
+    (lambda data: data["neuron"].pop("step"),                  size.SizeError,     "step = None"),
+    (lambda data: data["neuron"]["load"].pop("swing"),         size.SizeError,     "swing = None"),
+    (lambda data: data["neuron"].pop("load"),                  size.SizeError,     "no \\[neuron.load\\]"),
+    (lambda data: data["gain"].pop("margin"),                  size.SizeError,     "margin = None"),
+    (lambda data: data.pop("gain"),                            size.SizeError,     "no \\[gain\\] table"),
+])
+def test_bad_target_fails(raw, kit_module, corners, edit, error, match):
+    fails(raw, kit_module, corners, edit, error, match)
+
+
+def test_limits_without_tt_fail(raw, kit_module, corners):
+    path, data = raw
+    others = {name: value for name, value in corners.items() if name != "tt"}
+    with pytest.raises(size.SizeError, match="no corner tt"):
+        size.resolve(data, path, kit_module, others, tables.read_limits(LIMITS))
+
+
+def test_limits_without_gain_ratio_fail():
+    with pytest.raises(size.SizeError, match="no gain_ratio row"):
+        size.gain_target({"spec": [{"name": "snr", "min": 40}]})
+
+
+def test_design_file_with_targets_is_not_a_sizing(kit_module):
+    with pytest.raises(design.DesignError, match="is a target that awagm size turns into a size"):
+        design.load_neuron(DESIGN, kit_module)
+
+
+@pytest.mark.parametrize("text, match", [("{}", "no sized design"), ("{", "Expecting")])
+def test_sizing_without_a_design_fails(kit_module, tmp_path, text, match):
+    path = tmp_path / "sigmoid_neuron.json"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=match):
+        design.load_neuron(path, kit_module)
