@@ -28,6 +28,7 @@ RISE_STEP     = 0.01               # of R_AB, between the ladders tried
 RISE_LIMIT    = 2.0                # of R_AB, the coarsest step tried
 TRAVEL        = 0.5                # V, longest move of one ladder step
 BISECTIONS    = 16                 # of TRAVEL, 8 uV against the 1 mV gate step
+TRANSITION    = 0.9                # of the input range, the widest lowest-gain transition
 
 
 class SizeError(Exception):
@@ -384,6 +385,7 @@ def corner_report(neuron, corner, load, root=tables.TABLES):
     prediction = noise.predict(neuron, corner, load, neuron.settings[0], root=root)
     r_ab = rows[0]["r_ab"]
     return {
+        "transition_ua":   transition_width(slope, r_ab) * 1e6,
         "load":            load[corner],
         "slope":           slope,
         "gain_lowest":     equations.normalised_gain(r_ab, 1 / slope) * 1e-6,
@@ -399,6 +401,22 @@ def corner_report(neuron, corner, load, root=tables.TABLES):
     }
 
 
+def transition_width(slope, r_ab):
+    """10-90 % width of a logistic in IIN, 2 ln 9 n*UT over R_AB, in A."""
+    return 2 * math.log(9) * slope / r_ab
+
+
+def check_transition(reports):
+    """The lowest gain's transition must fit the input range with room for the tables' error."""
+    span = equations.INPUT_RANGE[1] - equations.INPUT_RANGE[0]
+    corner = max(reports, key=lambda name: reports[name]["transition_ua"])
+    width = reports[corner]["transition_ua"]
+    if not width <= TRANSITION * span * 1e6:
+        raise SizeError(f"at {corner} the lowest gain's 10-90 % transition is {width:.2f} uA wide, over "
+                        f"{TRANSITION:g} of the {span * 1e6:g} uA input range; R_AB is too low there")
+    return corner, width
+
+
 def size(neuron, corners, kit, root=tables.TABLES):
     load = load_resistance(neuron, corners, kit)
     margin = operating.check_headroom(neuron, corners, load, root)
@@ -412,6 +430,8 @@ def size(neuron, corners, kit, root=tables.TABLES):
                     for device in neuron.devices],
         "corners": {corner: corner_report(neuron, corner, load, root) for corner in corners},
     }
+    corner, width = check_transition(report["corners"])
+    report["transition"] = {"corner": corner, "width_ua": width}
     return report
 
 

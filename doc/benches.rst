@@ -8,20 +8,20 @@ Benches of the neuron
 Two ngspice benches measure the whole cell ``sigmoid_neuron``. The dc bench
 sweeps IIN at every gain setting, and the noise bench adds the output noise
 and the bandwidth at the input of the derivative peak. ``awagm netlist``
-writes both from ``design/sigmoid_neuron.toml`` into ``build/benches/``, and
-``signoff`` runs ``awagm.measure`` after each run of a bench to print its
-figures. Committed copies sit in ``benches/``, held equal to the built ones
-by the rebuilt check.
+writes both from the sizing, ``build/design/sigmoid_neuron.json``, into
+``build/benches/``, and ``signoff`` runs ``awagm.measure`` after each run of
+a bench to print its figures. The script reads the gain settings from the
+same sizing. Committed copies sit in ``benches/``, held equal to the built
+ones by the rebuilt check.
 
-The cell measured here is the whole neuron built from the stage's hand
-sizes. R_AB is one nfet_01v8_lvt finger of W/L 1/4 beside four
-pfet_01v8_lvt fingers of W/L 1/4, between IIN and VREF1, and the PMOS
-fingers sit in a well of their own on VREF1 (Pair and R_AB study, section
-3). Both stages share
-one bias diode and mirror four times its 1 µA into their tails. Stage 2
-has 13 input fingers against 16 reference fingers, so K is 16/13 and
-d = ln K is 0.21. Each stage's output mirror drives a 79.3 µm
-res_xhigh_po_0p69 resistor to VSS, about 250 kΩ at tt.
+The cell measured here is the whole neuron as ``awagm size`` sizes it (Pair
+and R_AB study, section 2). R_AB is one nfet_01v8_lvt finger of W/L 1.06/4
+beside four pfet_01v8_lvt fingers of W/L 0.92/4, between IIN and VREF1, and
+the PMOS fingers sit in a well of their own on VREF1. Both stages share one
+bias diode of W/L 0.84/4 and mirror four times its 1 µA into their tails.
+Stage 2 has 13 input fingers against 16 reference fingers, so K is 16/13
+and d = ln K is 0.21. Each stage's output mirror drives a 78.2 µm
+res_xhigh_po_0p69 resistor to VSS, about 247 kΩ at tt.
 
 2. Bench set-up
 ===============
@@ -46,11 +46,11 @@ term turns its resistance negative some hundred volts from the rails, and
 without the clamps gmin stepping once put a sweep point on that branch, at
 VOUT2 = −4040 V, when the bias device and tails were 0.84/4 µm at sf.
 
-The gain settings are fixed in ``design/sigmoid_neuron.toml``. The lowest
-gain has VN = 1.8 V and VP = 0, the nominal setting VN = 1.70 V and
-VP = 0.10 V. A ladder of 16 settings then moves VN down by 32 mV and VP up
-by 20 mV a step for 11 steps, to VN = 1.448 V and VP = 0.22 V, and VP alone
-by 40 mV a step for 5 more, to 0.42 V (Pair and R_AB study, section 3.3).
+The gain settings come from the sizing. The lowest gain has VN = 1.8 V and
+VP = 0, the nominal setting VN = 1.70 V and VP = 0.10 V. A ladder of 16
+settings, which ``awagm size`` writes from the corners' thresholds, then
+moves VN down and VP up to VN = 1.405 V and VP = 0.416 V (Pair and R_AB
+study, section 4.4).
 Each bench runs all 18 settings in one ngspice process and writes one file a
 setting into its run folder.
 

@@ -32,7 +32,7 @@ finding is closed once all of those exist, and each open finding is an
        a tail below VDSsat + 50 mV, and midpoint_offset at ss_cold.
      - Closed. tests/test_operating.py fails a VDS 49 mV above VDSsat and
        passes one 51 mV above, and ``awagm size`` finds the least margin at
-       stage 2's tail at ss_cold, 22.2 mV (Pair and R_AB study, section 2).
+       stage 2's tail at ss_cold, 15.0 mV (Pair and R_AB study, section 3).
        midpoint_offset holds at ss_cold on the schematic.
    * - R2
      - With an NMOS-only R_AB the derivative error is 10.6 % at the lowest
@@ -41,9 +41,11 @@ finding is closed once all of those exist, and each open finding is an
      - The R_AB study takes the derivative error as its objective at both
        ends of the gain range and every corner.
      - The study's runs and the derivative_error rows.
-     - Closed. Four options were judged on the dc bench at every corner
-       (Pair and R_AB study, section 3.2). The flatness of the chosen R_AB
-       is still over its budget, an open item of the study.
+     - Closed. The options of well, reference and balance were judged on
+       the dc bench at every corner (Pair and R_AB study, sections 4.2 and
+       4.3), and the chosen R_AB holds the derivative error within 7.79 %
+       at every corner. Its flatness is still over the ±2 % budget, an open
+       item of the study.
    * - R3
      - Eq. 8 gives a negative R_AB at 1.8 V, because the PMOS of R_AB is off
        at the lowest gain.
@@ -64,8 +66,9 @@ finding is closed once all of those exist, and each open finding is an
      - Measure tests for an unbounded A and a narrow transition, and
        gain_ratio at every corner.
      - Closed. The ladder of 16 settings runs in one ngspice process, and
-       tests/test_measure.py holds both cases. gain_ratio holds at every
-       corner on the schematic, with 4.02 at ss_cold the least (Benches,
+       tests/test_measure.py holds both cases. ``awagm size`` writes the
+       ladder from the corners' thresholds, and gain_ratio holds at every
+       corner on the schematic, with 4.37 at sf the least (Benches,
        section 5).
    * - R5
      - With the kit's real noise the SNR is 35.5 dB at ff_hot.
@@ -74,8 +77,10 @@ finding is closed once all of those exist, and each open finding is an
      - The noise prediction against an ngspice noise run, and snr at every
        corner.
      - Closed. tests/test_noise.py holds the prediction within 2 dB of the
-       noise bench at tt (39.12 against 38.56 dB). The snr row itself is
-       still short by about 1 dB, an open row.
+       noise bench at tt (39.12 against 38.56 dB for the first cut). With
+       tails of four times the area the snr row holds at every corner on
+       the schematic, with 40.42 dB at ff_hot the least (Pair and R_AB
+       study, section 5).
    * - R6
      - The swing follows the load resistor's corner and leaves 0.16 V of
        headroom at ss_cold.
@@ -83,10 +88,10 @@ finding is closed once all of those exist, and each open finding is an
      - The stage has no load resistor, and the output branch is sized with
        the whole cell.
      - The headroom check of the sizing and derivative_error at ss_cold.
-     - Closed. ``awagm size`` measures the load at each corner, 287.7 kΩ at
+     - Closed. ``awagm size`` measures the load at each corner, 283.7 kΩ at
        ss_cold, and leaves the output mirror 0.51 V of margin there (Pair
-       and R_AB study, section 5). derivative_error holds at ss_cold on the
-       schematic with 7.84 %.
+       and R_AB study, section 6). derivative_error holds at ss_cold on the
+       schematic with 7.79 %.
    * - R7
      - The tables' 100 mV VDS step and 0.9 V VSB limit cannot describe R_AB.
      - serious

@@ -9,9 +9,11 @@ The cell is one differential stage of the sigmoid neuron. An nfet_01v8_lvt
 pair compares VIN with VREF on a tail current mirrored four times from the
 current fed into IBIAS. Each pair device has a diode-connected pfet_01v8_lvt
 load, and a mirror copies the current of the input branch to VOUT, so that
-the output current is close to logistic in VIN − VREF. The sizes are the
-first cut of Stage first cut, held in ``design/sigmoid_neuron.toml``. The
-output load, the ratioed pair of stage 2 and R_AB belong to the whole cell.
+the output current is close to logistic in VIN − VREF. The sizes are those
+that ``awagm size`` writes into ``build/design/sigmoid_neuron.json``, the
+first cut of Stage first cut with the bias device and tails at 0.84/4 µm
+(Pair and R_AB study, section 2). The output load, the ratioed pair of
+stage 2 and R_AB belong to the whole cell.
 
 The pair is not in weak inversion. At balance its gm/ID is 23 to 32 S/A,
 which is 79 to 88 % of the weak-inversion gm/ID of the same device, and it

@@ -12,8 +12,10 @@ carries the tail current It. The pair compares VIN, which is V_B in the
 neuron, with VREF. Each pair device has a diode-connected PMOS load, and the
 mirror copies the current of the input branch into VOUT.
 
-The devices and their sizes are listed in the table below, as
-``design/sigmoid_neuron.toml`` holds them. W is the width of one finger.
+The devices and their sizes are listed in the table below, as the design
+file held them when this note was written. The sizing has since taken the
+bias device and tails to 0.84/4 µm (Pair and R_AB study, section 5). W is
+the width of one finger.
 
 =========  =============  =====  =====  ====  ===  ======  ======  =======
 Device     Flavour        D      G      S     B    W (µm)  L (µm)  Fingers

@@ -242,7 +242,7 @@ def test_branch_currents_flow_from_the_higher_node(built, rab, lowest):
     # NMOS with B as its source, below A, carries the same current
     v_b = rab.vref1 - 0.1
     swapped = tables.lookup("nfet_01v8_lvt", "tt", "id", vgs=lowest.vn - v_b, vds=0.1, vsb=v_b, length=4.0,
-                            tables=built)
+                            tables=built) * rab.nmos.total_width
     assert neuron.branch_currents(rab, lowest, "tt", v_b, built)[0] == pytest.approx(-swapped, rel=0.01)
 
 

@@ -109,3 +109,31 @@ def test_limits_without_corners_fail(tmp_path):
     path.write_text('[[spec]]\nname = "x"\n')
     with pytest.raises(tables.TablesError, match="names no corner"):
         tables.read_corners(path)
+
+
+# ----------------------------------------------------------------------------
+# Transition width
+# ----------------------------------------------------------------------------
+
+
+def test_transition_width_hand_calculation():
+    # 10-90 % of a logistic of slope 1/(n UT) in V_B, seen through 25 kOhm
+    assert size.transition_width(0.038, 25e3) == pytest.approx(2 * 2.1972246 * 0.038 / 25e3, rel=1e-6)
+    assert size.transition_width(0.038, 25e3) == pytest.approx(6.6795e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("width, passes", [(8.99, True), (9.01, False)])
+def test_transition_limit(width, passes):
+    reports = {"tt": {"transition_ua": 5.0}, "ff_hot": {"transition_ua": width}}
+    if passes:
+        assert size.check_transition(reports) == ("ff_hot", width)
+    else:
+        with pytest.raises(size.SizeError, match="at ff_hot the lowest gain's 10-90 % transition is 9.01 uA"):
+            size.check_transition(reports)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_transition_picks_the_widest_in_either_order(order):
+    widths = {"tt": 6.0, "ff_hot": 7.0}
+    reports = {corner: {"transition_ua": widths[corner]} for corner in order}
+    assert size.check_transition(reports) == ("ff_hot", 7.0)

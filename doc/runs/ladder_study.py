@@ -4,7 +4,7 @@
 
 from awagm import design, kit, neuron, tables
 
-cell = design.load_neuron("design/sigmoid_neuron.toml", kit.load())
+cell = design.load_neuron("build/design/sigmoid_neuron.json", kit.load())
 rab = neuron.rab_of(cell)
 
 # ladder            VN step  VP step  steps  then VP step  steps

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from awagm import design, kit, neuron, tables
 from rab_study import OPTIONS
 
-cell = design.load_neuron("design/sigmoid_neuron.toml", kit.load())
+cell = design.load_neuron("build/design/sigmoid_neuron.json", kit.load())
 lowest = cell.settings[0]
 
 print(f"{'option':<12} {'corner':<8} {'Vov n (mV)':>10} {'Vov p (mV)':>10} {'R_AB (kOhm)':>11}")
