@@ -123,7 +123,7 @@ def pair_gate(entry, gm_id, vref, drain, root):
     return gate
 
 
-def fingers_for(entry, current, vgs, vds, vsb, root, where):
+def fingers_for(entry, current, vgs, vds, vsb, root):
     """Fingers of the entry's width that carry a current at a bias."""
     width = tables.width_for(entry["flavour"], SIZING_CORNER, current, vgs, vds, vsb, entry["l"], root)
     fingers = max(1, round(width / entry["w"]))
@@ -154,24 +154,25 @@ def size_stage(stage, where, vdd, root):
     bias, load, pair_input = stage["bias"], stage["load"], stage["input"]
     gm_id = _target(bias, "gm_id", f"{where}.bias")
     gate = diode_gate(bias, gm_id, root)
-    bias["fingers"], found["bias"] = fingers_for(bias, stage["ibias"], gate, gate, 0.0, root, where)
+    bias["fingers"], found["bias"] = fingers_for(bias, stage["ibias"], gate, gate, 0.0, root)
 
     gm_id = _target(load, "gm_id", f"{where}.load")
     load_gate = diode_gate(load, gm_id, root)
-    load["fingers"], found["load"] = fingers_for(load, half, load_gate, load_gate, 0.0, root, where)
+    load["fingers"], found["load"] = fingers_for(load, half, load_gate, load_gate, 0.0, root)
 
     gm_id = _target(pair_input, "gm_id", f"{where}.input")
     gate = pair_gate(pair_input, gm_id, stage["vref"], vdd - load_gate, root)
     source = stage["vref"] - gate
     pair_input["fingers"], found["input"] = fingers_for(pair_input, half, gate, vdd - load_gate - source,
-                                                        source, root, where)
+                                                        source, root)
     for name in ("bias", "load", "input"):
         found[name]["gm_id"] = stage[name].pop("gm_id")
 
     # The tail repeats the bias finger, and matched devices repeat their leader's width.
     stage["tail"]["fingers"] = stage["tail_units"] * bias["fingers"]
     for name, leader in design.MATCHED.items():
-        entry, ratio = stage[name], stage[name].get("ratio", 1.0)
+        entry = stage[name]
+        ratio = _target(entry, "ratio", f"{where}.{name}") if "ratio" in entry else 1.0
         entry["fingers"] = max(1, round(ratio * stage[leader]["fingers"] * stage[leader]["w"] / entry["w"]))
     return found
 
@@ -182,7 +183,7 @@ def size_stage(stage, where, vdd, root):
 
 
 def size_step(neuron, stage, where):
-    """Stage 2's input fingers for the step d = ln K nearest its target."""
+    """Stage 2's input fingers, the reference's times exp(-d) rounded."""
     step = _target(neuron, "step", where)
     reference = stage["reference"]["fingers"]
     neuron["stage2_input_fingers"] = max(1, round(reference * math.exp(-neuron.pop("step"))))

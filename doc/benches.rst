@@ -134,35 +134,36 @@ fall by 3 dB up to 1 GHz.
 ===========================
 
 The figures below are those of the cell on its schematic, made by ``signoff
-run signoff/sigmoid_neuron.toml`` on the design of the commit that gave the
-ladder its bend. The first cut, with R_AB's PMOS in the common well, is the
-first option of the Pair and R_AB study, section 3.2. Figures outside
-their rows are marked with an asterisk.
+run signoff/sigmoid_neuron.toml`` on the design of the commit that balanced
+R_AB with a 1.06 µm NMOS beside four 0.92 µm PMOS fingers. The earlier
+options are recorded in the Pair and R_AB study, sections 4 and 5.
 
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 Corner       Sigmoid    Derivative  Gain     Midpoint     Supply    SNR      Bandwidth
              error (%)  error (%)   ratio    shift (µA)   (µA)      (dB)     (MHz)
 ===========  =========  ==========  =======  ===========  ========  =======  =========
-tt           1.88       7.52        6.12     −0.047       16.91     38.42*   2.06
-ss_cold      2.06       7.84        4.02     −0.021       16.49     38.24*   2.82
-ff_hot       0.89       7.59        4.11     −0.075       17.12     38.69*   3.40
-sf           1.95       7.49        4.77     −0.043       17.18     38.42*   2.43
-fs           1.56       7.35        6.33     −0.042       16.66     38.56*   2.12
+tt           1.60       6.96        5.41     −0.063       17.01     40.52    2.43
+ss_cold      2.29       7.79        4.41     −0.051       16.81     40.81    2.71
+ff_hot       1.29       6.83        4.91     −0.082       17.15     40.41    2.85
+sf           2.04       7.26        4.37     −0.062       17.04     40.42    2.81
+fs           1.05       7.53        6.40     −0.059       16.98     40.65    2.15
 Limit        at most 4  at most 8   at       −1 to 1      at most   at       at least
                                     least 4               20        least    1
                                                                     40
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 
-The highest setting is ladder step 14 at tt, 8 at ss_cold, 16 at ff_hot, 11
-at sf and 16 at fs.
+Every row holds at every corner. The highest setting is ladder step 13 at
+tt, 8 at ss_cold, 16 at ff_hot, 11 at sf and 15 at fs. The least margins are
+those of the derivative error at ss_cold, 0.21 %, and of the SNR at ff_hot,
+0.41 dB.
 
-Over 40 mismatch samples at tt the midpoint shift has a mean of −0.050 µA
-and a σ of 0.040 µA, so the mean ± 3σ spans −0.171 to 0.070 µA, inside
-±1 µA. The derivative error has a mean of 67.1 % and a σ of 38.1 %, and
-only 2 samples hold it within 8 %. The mean + 3σ is 181.3 %. In 6 samples D
-runs against the sigmoid's slope and the snr prints −100 dB. The other 34
-give 38.8 dB on average and 31.1 dB at the least. The mean − 3σ of all 40 is
-−133.0 dB. The difference between the two stages, in offset and in gain,
+Over 40 mismatch samples at tt the midpoint shift has a mean of −0.067 µA
+and a σ of 0.040 µA, so the mean ± 3σ spans −0.188 to 0.053 µA, inside
+±1 µA. The derivative error has a mean of 58.5 % and a σ of 41.0 %, and
+only 1 sample holds it within 8 %. The mean + 3σ is 181.5 %. In 2 samples D
+runs against the sigmoid's slope and the snr prints −100 dB. The other 38
+give 40.5 dB on average and 31.8 dB at the least. The mean − 3σ of all 40 is
+−60.4 dB. The difference between the two stages, in offset and in gain,
 causes these misses, and the matching study takes them up.
 
 6. Run time

@@ -46,15 +46,15 @@ on a met2 stub. Every pin is labelled on met1.
 
 The sign-off figures of the layout are given in the table below. They were
 made by ``signoff run signoff/sigmoid_neuron.toml`` on the design of this
-commit.
+commit, with the bias device and tails at 0.84/4 µm.
 
 =================  ===============================================
 Check              Result
 =================  ===============================================
 DRC                no violation, KLayout deck and Magic
 LVS                43 devices and 6 ports match
-Extraction         117.1 fF of wiring capacitance
-Area               984.25 µm²
+Extraction         131.9 fF of wiring capacitance
+Area               1146.4 µm²
 =================  ===============================================
 
 4. Electrical characteristics
@@ -92,67 +92,68 @@ droop_pct           fall from ratio_bottom to ratio_top, in percent of
 4.2 Figures at the corners
 --------------------------
 
-The figures below are from the extracted netlist at each corner, made by
-``signoff sim signoff/sigmoid_neuron.toml stage --corner CORNER --samples 0``
-on the design of this commit.
+The figures below are from the extracted netlist at each corner, from the
+stage bench of the run of section 3.
 
 =======  ===========  ==============  ============  =============  ============
 Corner   Offset (mV)  Midpoint shift  Tail min (V)  Tail drop (%)  Iout max
                       (mV)                                         (µA)
 =======  ===========  ==============  ============  =============  ============
-tt       −0.91        1.35            0.343         3.36           3.93
-ss_cold  −0.76        1.93            0.275         4.61           3.77
-ff_hot   −1.11        0.80            0.402         2.55           4.03
-sf       −0.82        1.35            0.367         3.23           3.95
-fs       −1.03        1.33            0.318         3.52           3.91
+tt       −0.87        −0.10           0.341         1.20           4.04
+ss_cold  −0.72        0.16            0.272         1.60           4.00
+ff_hot   −1.08        −0.36           0.401         0.99           4.08
+sf       −0.79        −0.08           0.366         1.09           4.03
+fs       −0.98        −0.13           0.316         1.35           4.05
 =======  ===========  ==============  ============  =============  ============
 
-The pair's device currents balance at VIN = VREF at every corner, to the
-1 mV step of the sweep, in the run ``bash doc/runs/stage_balance.sh`` on the
-schematic. The offset without mismatch therefore comes from the readout. The
-output mirror copies the load with a ratio that falls from 1.031 to 1.048 at
-balance to 1.020 to 1.033 at the top of the input sweep, as the load's
-source-gate voltage grows with its current (same run). Dividing by the tail
-current takes out the tail's rise with VIN, which the midpoint shift keeps.
+With the first cut's 0.42/2 µm tails the tail current rose by 2.6 to
+4.6 % over the input sweep, and the midpoint shift was 0.80 to 1.93 mV.
+The longer tails hold it within 1.6 %, and the midpoint shift within
+0.36 mV. The pair's device currents balanced at VIN = VREF at every corner,
+to the 1 mV step of the sweep, in the run ``bash doc/runs/stage_balance.sh``
+on the schematic at commit 1f6539a, so the offset without mismatch comes
+from the readout. The output mirror copied the load with a ratio that fell
+from 1.031 to 1.048 at balance to 1.020 to 1.033 at the top of the input
+sweep, as the load's source-gate voltage grows with its current (same
+run). Dividing by the tail current takes out the tail's rise with VIN,
+which the midpoint shift keeps.
 
 The output sweep gives the figures below, from the same runs.
 
 =======  ============  =========  =========
 Corner   ratio_bottom  ratio_top  Droop (%)
 =======  ============  =========  =========
-tt       1.042         0.969      7.00
-ss_cold  1.044         0.965      7.60
-ff_hot   1.042         0.968      7.11
-sf       1.038         0.963      7.16
-fs       1.047         0.974      6.96
+tt       1.041         0.968      6.99
+ss_cold  1.043         0.965      7.51
+ff_hot   1.042         0.968      7.12
+sf       1.037         0.963      7.14
+fs       1.046         0.973      6.97
 =======  ============  =========  =========
 
-The output current falls by 7.0 to 7.6 % of its value at 0 V over the output
+The output current falls by 7.0 to 7.5 % of its value at 0 V over the output
 swing. The whole cell's derivative error takes this as its output
 compression.
 
 4.3 Mismatch
 ------------
 
-The stage bench was run on the extracted netlist at tt over 40 mismatch
-samples with
-``signoff sim signoff/sigmoid_neuron.toml stage --corner tt --samples 40``
-on the design of this commit. Its figures are given in the table below, with
+The stage bench of the run of section 3 ran on the extracted netlist at tt
+over 40 mismatch samples. Its figures are given in the table below, with
 the sample standard deviation as 1σ.
 
 =================  =========  =========  ===================
 Figure             Mean       1σ         Range of 40 samples
 =================  =========  =========  ===================
-offset_mv          −0.90 mV   1.14 mV    −3.51 to 1.85 mV
-midpoint_shift_mv  1.36 mV    1.12 mV    −1.21 to 4.05 mV
-iout_max_ua        3.97 µA    0.225 µA   3.55 to 4.56 µA
-ratio_bottom       1.040      0.026      0.994 to 1.112
-droop_pct          7.00 %     0.021 %    6.97 to 7.06 %
+offset_mv          −0.75 mV   1.17 mV    −2.73 to 1.23 mV
+midpoint_shift_mv  0.01 mV    1.16 mV    −1.95 to 1.99 mV
+iout_max_ua        4.06 µA    0.151 µA   3.73 to 4.31 µA
+ratio_bottom       1.041      0.030      0.961 to 1.103
+droop_pct          6.99 %     0.014 %    6.97 to 7.03 %
 =================  =========  =========  ===================
 
-The full output current varies by 5.7 % at 1σ, from the tail mirror and the
-output mirror together, and the output ratio by 2.5 % at 1σ, from the output
-mirror against its load.
+The full output current varies by 3.7 % at 1σ, from the tail mirror and the
+output mirror together, against 5.7 % with the first cut's tails, and the
+output ratio by 2.9 % at 1σ, from the output mirror against its load.
 
 4.4 Rows
 --------
@@ -163,11 +164,11 @@ below, with the worst figure of the runs of sections 4.2 and 4.3.
 =======================  ====================  ===========  ====================
 Row                      Figure                Limit        Worst
 =======================  ====================  ===========  ====================
-stage_offset             offset_mv, mean       −6 to 6 mV   −4.32 to 2.53 mV
+stage_offset             offset_mv, mean       −6 to 6 mV   −4.26 to 2.75 mV
                          ± 3σ of 40 samples
-stage_systematic_offset  offset_mv at          −2 to 2 mV   −1.11 mV at ff_hot
+stage_systematic_offset  offset_mv at          −2 to 2 mV   −1.08 mV at ff_hot
                          every corner
-stage_tail_headroom      tail_v_min at         at least     0.275 V at ss_cold
+stage_tail_headroom      tail_v_min at         at least     0.272 V at ss_cold
                          every corner          0.25 V
 =======================  ====================  ===========  ====================
 
@@ -181,7 +182,8 @@ The tail headroom limit is the tail's saturation voltage at ss_cold plus
 50 mV. The tail node is lowest at VIN = VREF − 0.2 V, and there at ss_cold
 the tail finger's 2/(gm/ID) is 199 mV and the kit's vdsat 153 mV (Stage first
 cut, section 3.1). The limit takes the larger, 199 mV, adds 50 mV and rounds
-up to 0.25 V.
+up to 0.25 V. For the 0.84/4 µm tails ``awagm size`` gives 193.8 mV there,
+so the limit still covers them.
 
 4.5 Planted fault
 -----------------
@@ -190,17 +192,17 @@ The patch ``tests/faults/missized_reference.patch`` cuts the reference
 fingers from 5 µm to 4 µm and states their ratio of 0.8, so that the design
 reader takes it. Its two [[fault]] entries rebuild the design with
 ``make design`` and must fail stage_offset and stage_systematic_offset. In
-the faults check of ``signoff run signoff/sigmoid_neuron.toml`` on the design
-of this commit, the offset without mismatch was −9.73 to −11.21 mV over the
-five corners, and the mean ± 3σ of 40 samples −14.15 to −7.05 mV. Both rows
-fail.
+the faults check of the run of section 3, the offset without mismatch was
+−9.75 to −11.20 mV over the five corners, and the mean ± 3σ of 40 samples
+−14.08 to −6.87 mV. Both rows fail.
 
 5. Corner crossings
 ===================
 
 The stage bench was run once outside CI at the crossings of process and
-temperature that the corners allow, with ``--at temp=85`` on ss_cold and
-``--at temp=-40`` on ff_hot, on the design of this commit. The stage has no
+temperature that the corners allow, with ``signoff sim
+signoff/sigmoid_neuron.toml stage --samples 0`` and ``--at temp=85`` on
+ss_cold and ``--at temp=-40`` on ff_hot, on the design of this commit. The stage has no
 passive device, so no crossing of resistors or capacitors against
 transistors applies. The results are given in the table below, and neither
 case fails a row.
@@ -209,6 +211,6 @@ case fails a row.
 Crossing      Offset (mV)  Midpoint shift  Tail min (V)  Tail drop (%)  Droop (%)
                            (mV)
 ============  ===========  ==============  ============  =============  =========
-ss at 85 °C   −0.93        1.62            0.364         3.39           6.96
-ff at −40 °C  −0.84        1.09            0.313         3.33           7.23
+ss at 85 °C   −0.89        −0.02           0.361         1.24           6.96
+ff at −40 °C  −0.81        −0.11           0.312         1.26           7.20
 ============  ===========  ==============  ============  =============  =========

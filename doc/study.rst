@@ -5,16 +5,73 @@ Pair and R_AB study
 1. Description
 ==============
 
-The study chooses the pair flavour and VREF1, the devices of R_AB and their
-well, and records the SNR and swing of the resulting cell against their
-budgets. Each option is judged by the dc bench of the whole cell on its
-schematic at every corner, with the derivative error as the objective. The
-sizing figures come from ``awagm size``, which evaluates the cell's own
-equations from the gm/ID tables and writes
-``build/design/sigmoid_neuron.json``. The study is not finished, and
-section 6 lists what is still open.
+The study sizes the sigmoid neuron from its targets. It chooses the pair
+flavour and VREF1, the devices of R_AB and their balance, the tails that
+close the SNR and the gain ladder, and records every option tried with its
+figures. Each option is judged by the dc and noise benches of the whole
+cell on its schematic at every corner, with the derivative error as the
+objective. ``awagm size`` turns the targets of ``design/sigmoid_neuron.toml``
+into sizes, evaluates the cell's own equations from the gm/ID tables at
+every corner, and writes ``build/design/sigmoid_neuron.json``. The
+netlists, benches and layouts are written from that file. Section 8 lists
+what is still open.
 
-2. Pair flavour and VREF1
+2. Sizing from targets
+======================
+
+2.1 Transistors
+---------------
+
+The design file gives each device its flavour, finger width and length.
+The bias diode, the load diode and the input device also give a gm/ID,
+which the sizing meets at tt with the pair balanced. The bias device
+carries IBIAS, and the load and input devices half the tail current. The
+sizing finds the gate voltage at that gm/ID from the tables, with VDS = VGS
+for a diode and, for the input device, its source on the tail node and its
+drain a load diode below VDD. The width follows from the current density
+there, and the fingers are that width over the finger width, rounded. The
+tail repeats the bias finger tail_units times, and each matched device
+repeats its leader's width, or the ratio that it states. The results of
+``awagm size`` on this commit's design are given in the table below.
+
+==========  ==============  ==========  ======  ===========  =======  =======
+Device      Flavour         W/L (µm)    gm/ID   VGS at tt    Width    Fingers
+                            a finger    (1/V)   (V)          (µm)
+==========  ==============  ==========  ======  ===========  =======  =======
+bias        nfet_01v8       0.84/4      9.3     0.759        0.839    1
+tail        nfet_01v8       0.84/4      copy                          4
+input       nfet_01v8_lvt   5/1         26.3    0.447        81.5     16
+reference   nfet_01v8_lvt   5/1         copy                          16
+load        pfet_01v8_lvt   1.73/2      8.0     0.651        3.38     2
+load_ref    pfet_01v8_lvt   1.73/2      copy                          2
+mirror      pfet_01v8_lvt   1.73/2      copy                          2
+==========  ==============  ==========  ======  ===========  =======  =======
+
+The pair works in weak inversion, where gm/ID flattens toward its limit,
+so its target is given to a tenth: 26.0 instead of 26.3 would give 14
+fingers instead of 16. The tables describe a finger 1 µm wide, and the
+kit's width binning moves the current per µm of other widths (gm/ID tables,
+section 8), so the predicted operating points of the 0.84, 5 and 1.73 µm
+fingers carry that error. A test holds one 1 µm finger at the bias device's
+current density to the target gm/ID within 3 % in a direct ngspice run.
+
+2.2 Step, load and transition
+-----------------------------
+
+Stage 2's input device takes round(16·e^−d) fingers for the target step
+d = 0.20, which gives 13 fingers and d = ln(16/13) = 0.208. The load
+resistor's length turns the full output current at tt into the target
+swing of 0.97 V. The sizing measures res_xhigh_po_0p69 at 20 and 200 µm
+with ngspice, draws the line through both, and finds 78.2 µm, 246.7 kΩ at
+3.93 µA of full output current.
+
+The lowest gain's transition must fit the input range. Its 10–90 % width in
+IIN is 2·ln 9·n·UT over R_AB, and the sizing stops when it exceeds 0.9 of
+the 10 µA range at any corner. The widest is 8.68 µA at ff_hot, where R_AB
+is lowest. On the bench the width ran about 6 % above this estimate
+(section 4.3).
+
+3. Pair flavour and VREF1
 =========================
 
 The pair is nfet_01v8_lvt at VREF1 = VREF2 = 0.80 V, as chosen for the
@@ -24,18 +81,24 @@ ss_cold. ``awagm size`` checks every device for VDS of at least
 VDSsat + 50 mV, with VDSsat taken as 2/(gm/ID), at both ends of the V_B
 swing of ±2.2·n·UT and at its centre, at every corner. The least margin is
 that of stage 2's tail at ss_cold at the low end of the swing, V_B =
-0.729 V, where its VDS of 259.4 mV exceeds the 237.2 mV it needs by 22.2 mV.
+0.729 V, where its VDS of 258.8 mV exceeds the 243.8 mV it needs by 15.0 mV.
 
-3. R_AB
+A reference of 0.85 V gives the tail 50 mV more headroom, which a tail of
+lower gm/ID could spend on less noise. It was tried with 0.63/4 µm tails,
+as attempt 3 of section 5, and the derivative error at the lowest gain rose
+to 8.02 % at tt and 9.04 % at ss_cold. R_AB's NMOS loses 50 mV of overdrive
+there, as at 0.90 V in section 4.1. VREF1 stays at 0.80 V.
+
+4. R_AB
 =======
 
-3.1 Options
+4.1 Options
 -----------
 
-Four options were tried, each with an nfet_01v8_lvt of W/L 1/4 beside four
-pfet_01v8_lvt fingers of W/L 1/4. They differ in VREF1 and in the well of
-the PMOS, either the common well on VDD or a well of its own on node A,
-which is VREF1. The overdrives and R_AB at the lowest gain setting, from the
+Four options were tried at commit b758958, with the first cut's tails,
+each with an nfet_01v8_lvt of W/L 1/4 beside four pfet_01v8_lvt fingers of
+W/L 1/4. They differ in VREF1 and in the well of the PMOS, either the
+common well on VDD or a well of its own on node A, which is VREF1. The overdrives and R_AB at the lowest gain setting, from the
 tables, are given in the table below. They were made by
 ``build/venv/bin/python doc/runs/rab_overdrive.py``.
 
@@ -58,12 +121,13 @@ sf even at the lowest gain, which is the case of finding R3, and ``awagm
 size`` stops on it. A well on node A removes the PMOS's body effect and
 keeps it on at every corner.
 
-3.2 Derivative error of the whole cell
---------------------------------------
+4.2 Well and reference
+----------------------
 
 Each option was run on the dc bench at every corner, with a ladder of 14
-settings in 30 mV steps of both gates, by ``bash doc/runs/rab_study.sh``.
-The figures are given in the table below. The derivative and sigmoid
+settings in 30 mV steps of both gates, by ``bash doc/runs/rab_study.sh``
+on the design file of that commit. The figures are given in the table
+below. The derivative and sigmoid
 errors are the largest over the lowest, nominal and highest settings, and
 the highest setting is the last ladder step that holds both rows.
 
@@ -96,25 +160,126 @@ VREF 0.9, A    fs        0.36       7.98        1.91     6
 The option at VREF 0.8 V with the PMOS in a well on node A holds the
 derivative error within 8 % at every corner, with 7.35 to 7.91 %, and
 reaches a gain ratio of 4 or more at tt, ff_hot and fs. It is the choice,
-and ``design/sigmoid_neuron.toml`` holds it. At VREF 0.9 V the lowest
+and the PMOS has kept its well on node A since. At VREF 0.9 V the lowest
 setting already misses the derivative row at most corners, and at ss_cold
 with the well on A the fit of one setting fails outright.
 
-3.3 Gain ladder
+4.3 Balance of the two devices
+------------------------------
+
+Fitting each output alone shows where the derivative error comes from
+(``build/venv/bin/python doc/runs/stage_fits.py`` on the dc files of the
+lowest setting from the run of section 7). Two logistics equal but for their midpoints, measured the
+way the bench measures D, leave 3.8 to 3.9 %, the error of the step itself.
+The rest comes from a difference in slope. Stage 2's fitted A lies 0.6 to
+0.8 % below stage 1's at the lowest setting at every corner. Its input
+device carries 16/13 times the reference's current density at its
+midpoint, so its gm/ID is lower there. Stage 2 also switches at a V_B about
+7 mV above stage 1, and R_AB's slope with V_B adds to the difference as
+the overdrives shrink up the ladder. With three 1 µm PMOS fingers beside a
+1 µm NMOS, stage 2's A lay 2.1 % above stage 1's at ss_cold on the eighth
+step of the sized ladder.
+
+The balance of R_AB's two devices sets that slope. With β of each device
+in triode, the conductance moves as (βP − βN) times V_B − V_A, so more
+PMOS width turns the slope down. The options below keep the tails of
+section 5 and the pair of section 2, and each is sized by ``awagm size``
+with its own ladder. They were run by ``bash doc/runs/balance_study.sh``
+on this commit. The table gives the derivative error at the lowest setting
+and the gain ratio at ss_cold and sf, where the ladder ends first, and the
+worst derivative error over the five corners.
+
+===================  ==========  ==========  =======  =======  ==============
+R_AB, W/L (µm)       Lowest,     Worst       Gain     Gain     Flatness at
+NMOS and PMOS        ss_cold     derivative  ratio,   ratio,   the lowest
+                     (%)         error (%)   ss_cold  sf       gain (%)
+===================  ==========  ==========  =======  =======  ==============
+1/4, 4 × 1/4         8.58        8.58        1.00     4.38     −5.3 to +0.2
+1/4, 3 × 1/4         7.57        7.68        4.05     3.79     −7.6 to +4.9
+0.90/4, 3 × 1/4      8.13        8.13        4.33     4.33     −6.5 to +3.1
+0.86/4, 3 × 1/4      8.37        8.37        1.00     4.32     −6.0 to +2.3
+0.80/4, 3 × 1/4      8.74        8.74        1.00     4.32     −5.2 to +1.1
+1.15/4, 4 × 1/4      refused, transition of 9.42 µA at ff_hot
+1.30/4, 4 × 1/4      refused, transition of 10.07 µA at ff_hot
+0.97/4, 4 × 0.84/4   8.01        8.01        4.39     4.35     −6.1 to +2.4
+1.06/4, 4 × 0.92/4   7.79        7.79        4.41     4.37     −6.0 to +2.4
+1/4, 3 × 1/4, split  3.75        7.25        2.87     3.15     −7.6 to +4.9
+===================  ==========  ==========  =======  =======  ==============
+
+The worst derivative error is the largest over the lowest, nominal and
+highest settings and the five corners. A gain ratio of 1.00 means that no
+ladder step holds the rows at that corner. The flatness is the tables'
+least and greatest incremental R_AB over the corners, against its value at
+IIN = 0. It does not rank the options as the bench does, since the bench's
+error follows the slope where the two stages switch more than the extremes
+at the window's edges.
+
+The option of a 1.06 µm NMOS finger beside four 0.92 µm PMOS fingers meets
+both rows at every corner, and it is the choice. A 1.15 µm NMOS beside
+four 1 µm fingers, of the same balance, was run before the sizing had its
+transition check, on a copy of commit 4a8e24a. It gave 7.53 % at the
+lowest gain at ss_cold and gain ratios of 4.42 at ss_cold and 4.40 at sf,
+but its R_AB of 20.5 kΩ at ff_hot widened the lowest gain's transition past
+the input sweep. The fit of that setting failed there, with its 10–90 %
+points at −5.06 and 4.89 µA, and the sizing now stops it. A 1.30 µm NMOS
+beside four 1 µm fingers gave 6.57 % at the lowest gain at ss_cold in the
+same way, but gain ratios of 3.50 at ss_cold and 3.85 at sf. Narrower PMOS fingers keep the
+balance with about 8 % less conductance. Their width binning differs from
+the tables' 1 µm finger, and the tables' R_AB still lies within 2 % of a
+direct ngspice run at tt (tests/test_neuron_equations.py).
+
+The last option also splits the step between the stages. Stage 1's input
+and stage 2's reference take 18 fingers, against 16 for stage 1's
+reference and stage 2's input, so that both pairs carry the same density
+difference and d = 2·ln(18/16) = 0.236. The slopes then agree within
+0.2 % at the lowest setting, and the derivative error there falls to 3.8 %
+at ss_cold. Up the ladder R_AB's slope is no longer offset by the pair's,
+and the derivative row ends the ladder at ss_cold after 6 steps, at a gain
+ratio of 2.87. It is not kept. A split between the two would balance the
+rows better, and it is left to the matching of the stages.
+
+4.4 Gain ladder
 ---------------
 
-With both gates moving 30 mV a step, the PMOS of R_AB runs out of overdrive
-at ss_cold and sf after 5 to 7 steps, and the derivative row ends the
-ladder there, at a gain ratio of 2.56 and 3.31. The NMOS runs out first at
-ff_hot and fs. Three ladders were compared, from the tables by
-``build/venv/bin/python doc/runs/ladder_study.py`` and on the dc bench of
-the whole cell by ``signoff sim signoff/sigmoid_neuron.toml dc --schematic
---samples 0`` on a copy of the project whose design file held each ladder.
-The equal ladder is the chosen option of section 3.2. The second moves VN by
-32 mV and VP by 20 mV a step, near the ratio of the two overdrives at
-ss_cold, for 16 steps. The third, the bent ladder, takes 11 such steps and
-then 5 steps of 40 mV on VP alone. The gain ratio and the highest step of
-each are given in the table below.
+``awagm size`` writes the ladder from the corners' thresholds. From the
+lowest setting it moves VN down and VP up in proportion to the least NMOS
+and the least PMOS overdrive among the corners that have not yet reached
+their target, so that the threshold spread of the corners sets the path.
+Each step goes as far as it can while no such corner's R_AB rises by more
+than a given factor and every one of them keeps both devices on. A corner
+has reached its target once its R_AB is the gain_ratio limit times a margin
+above its lowest value. The sizing takes the least factor, in steps of
+0.01, for which every corner reaches its target within 16 settings, and
+rounds the gates to 1 mV. With a margin of 1.15 the factor is 1.21, and the
+ladder ends at VN = 1.405 V and VP = 0.416 V. The ratio of R_AB at each
+corner's last step that holds both rows on the bench is given in the table
+below, from the tables and from the dc bench.
+
+========  ==========  ===================  ===============
+Corner    Last step   R_AB ratio, tables   Gain ratio,
+                                           bench
+========  ==========  ===================  ===============
+tt        13          5.85                 5.41
+ss_cold   8           4.64                 4.41
+ff_hot    16          5.27                 4.91
+sf        11          4.63                 4.37
+fs        15          6.92                 6.40
+========  ==========  ===================  ===============
+
+The tables' ratio ran 5 to 8 % above the bench's fitted gain ratio, and
+the margin of 1.15 covers that. At sf and fs the last step that holds is
+the last with both devices on. At ss_cold the derivative row ends the
+ladder one step before the devices turn off, with 10.04 % on step 9, and
+at tt two steps before, with 8.30 % on step 14.
+
+Earlier ladders were compared at commit b758958, with R_AB's first devices,
+from the tables by ``build/venv/bin/python doc/runs/ladder_study.py`` and
+on the dc bench of the whole cell by ``signoff sim signoff/sigmoid_neuron.toml
+dc --schematic --samples 0`` on a copy of the project whose design file held
+each ladder. The equal ladder moved both gates 30 mV a step. The second
+moved VN by 32 mV and VP by 20 mV a step for 16 steps. The third, the bent
+ladder, took 11 such steps and then 5 steps of 40 mV on VP alone. The gain
+ratio and the highest step of each are given in the table below.
 
 ============  =============  ==============  =============
 Corner        Equal, 30 mV   32 and 20 mV    Bent
@@ -126,91 +291,155 @@ sf            3.31 (9)       4.77 (11)       4.77 (11)
 fs            5.19 (12)      3.16 (11)       6.33 (16)
 ============  =============  ==============  =============
 
-The bent ladder reaches a gain ratio of 4 at every corner, while the
-derivative error stays at or below 7.84 %. It is the choice, and
-``design/sigmoid_neuron.toml`` holds it. Its margin at ss_cold is small,
-4.02 against 4.
+The bent ladder held the row with 4.02 at ss_cold. The sized ladder's path
+is close to it, and the sizing now writes it for any R_AB.
 
-3.4 Flatness
+4.5 Flatness
 ------------
 
-``awagm size`` gives the incremental R_AB of the chosen option at the lowest
-setting over V_B = VREF1 ± 2.2·n·UT. It falls by 3.3 % (fs), 3.5 % (tt and
-sf), 4.4 % (ss_cold) and 5.3 % (ff_hot) from its value at IIN = 0, and rises
-by at most 0.15 %. The plan's budget is ±2 %, so the flatness is over budget,
-although the derivative row holds at the lowest setting. Eq. 8, with β taken
-from each device's conductance over its overdrive, lies within 7 % of the
-tables' R_AB at every corner.
+``awagm size`` gives the incremental R_AB at the lowest setting over
+V_B = VREF1 ± 2.2·n·UT. It falls by 2.7 % (tt), 3.0 % (sf), 3.4 % (fs),
+3.6 % (ff_hot) and 6.0 % (ss_cold) from its value at IIN = 0, and rises by
+at most 2.4 % (ss_cold). The plan's budget is ±2 %, so the flatness is over
+budget at every corner, although the derivative row holds. Eq. 8, with β
+taken from each device's conductance over its overdrive, lies within 9 %
+of the tables' R_AB at every corner.
 
-4. SNR
+5. SNR
 ======
+
+5.1 Prediction
+--------------
 
 ``awagm size`` predicts the noise of VOUT1 − VOUT2 from 1 kHz to 1 MHz at
 the input of the derivative peak, at the lowest setting, from each
-transistor's thermal and flicker densities in the tables. The prediction at
-each corner is given in the table below.
+transistor's thermal and flicker densities in the tables. The flicker
+exponents of the kit's models, 0.84 for nfet_01v8, 1.2 for nfet_01v8_lvt
+and 0.88 for pfet_01v8_lvt, are used in place of 1. The prediction for this
+commit's design and the noise bench's SNR at the lowest setting, from the
+run of section 7, are given in the table below.
 
-========  =========  ===========  ==========  ========  =====================
-Corner    Swing (V)  Peak of D    Noise       SNR (dB)  Largest group
-                     (mV)         (mV rms)
-========  =========  ===========  ==========  ========  =====================
-tt        0.970      50.3         0.557       39.12     tails, 0.420 mV rms
-ss_cold   1.080      56.0         0.629       38.99     tails, 0.493 mV rms
-ff_hot    0.848      44.0         0.483       39.20     tails, 0.353 mV rms
-sf        0.970      50.3         0.562       39.03     tails, 0.421 mV rms
-fs        0.971      50.4         0.551       39.23     tails, 0.418 mV rms
-========  =========  ===========  ==========  ========  =====================
+========  =========  ==========  ==========  ==========  ============  ===========
+Corner    Swing (V)  Peak of D   Noise       SNR,        Tails         SNR, bench
+                     (mV)        (mV rms)    predicted   (mV rms)      (dB)
+                                             (dB)
+========  =========  ==========  ==========  ==========  ============  ===========
+tt        0.971      50.3        0.448       41.02       0.266         40.62
+ss_cold   1.087      56.4        0.483       41.33       0.293         40.86
+ff_hot    0.845      43.8        0.399       40.81       0.234         40.42
+sf        0.968      50.2        0.453       40.89       0.266         40.47
+fs        0.974      50.5        0.441       41.17       0.265         40.75
+========  =========  ==========  ==========  ==========  ============  ===========
 
-At tt the first cut's noise bench gave 0.552 mV rms and 38.56 dB at the
-lowest setting, against a prediction of 0.557 mV and 39.12 dB for that cut
-(tests/test_noise.py). The tails give more than half of the noise power,
-because the output mirror copies the input branch alone and so passes
-about half of each tail's noise. The SNR misses 40 dB by 0.8 to 1.0 dB at
-every corner. The flicker exponents of the kit's models, 0.84 for
-nfet_01v8, 1.2 for nfet_01v8_lvt and 0.88 for pfet_01v8_lvt, are used in
-place of 1.
+The prediction runs 0.4 to 0.5 dB above the bench. With the first cut's
+0.42/2 µm tails the tails gave more than half of the noise power, 0.420 of
+0.557 mV rms at tt, because the output mirror copies the input branch
+alone and so passes about half of each tail's noise. Their flicker noise
+dominated, and it falls with the gate area at the same W/L and gm/ID.
 
-One attempt at the SNR was tried on the whole cell. The bias device and
-the tail fingers went from 0.42/2 µm to 0.84/4 µm, four times the area at
-the same W/L, which ``awagm size`` predicts at 40.81 to 41.34 dB. ``signoff
-run signoff/sigmoid_neuron.toml`` on the schematic then gave the figures in
-the table below, and the stage's own rows still held on its extracted
-layout, with the tail node at 0.272 V at ss_cold.
+5.2 Attempts
+------------
 
-========  ==========  ==========  =======  =======
-Corner    SNR (dB)    Derivative  Gain     Highest
-                      error (%)   ratio    step
-========  ==========  ==========  =======  =======
-tt        40.53       7.76        5.30     11
-ss_cold   40.85       8.58        1.00     0
-ff_hot    40.39       7.62        5.49     14
-sf        40.44       7.81        3.40     9
-fs        40.72       7.70        5.33     12
-========  ==========  ==========  =======  =======
+Five attempts were run on the whole cell. The first four ran the dc and
+noise benches by ``signoff sim signoff/sigmoid_neuron.toml dc`` and
+``noise`` with ``--schematic --samples 0`` on copies of the project whose
+design file held the change, with the hand sizes and the bent ladder of
+section 4.4. The first ran on the design of commit 9a22b4c and the next
+three on that of commit b9dcfc2. The fifth is this commit's design. The
+worst figure of each row over the five corners is given in the table below.
 
-The SNR row holds at every corner, but the derivative error at ss_cold rises
-to 8.58 % at the lowest setting and no ladder step holds there, so the
-attempt trades one row for another. It is not kept. At ss_cold the longer
-tail holds its current within 1.6 % over the stage's input sweep, against
-4.6 % before (Sigmoid stage, section 4.2), which suggests that the tail's
-rise with the input offset part of the output mirror's droop.
+===  ==========================================  ========  ==========  ========
+No.  Change                                      SNR       Derivative  Gain
+                                                 (dB)      error (%)   ratio
+===  ==========================================  ========  ==========  ========
+1    bias and tails 0.84/4 µm, four times the    40.39     8.58        1.00
+     area at the same W/L
+2    as 1, and the loads and output mirror       40.53     8.48        1.00
+     4 × 1.73/4 µm
+3    VREF1 = VREF2 = 0.85 V, bias and tails      40.49     9.04        1.00
+     0.63/4 µm
+4    as 1, and R_AB's PMOS 3 fingers             40.43     7.58        3.10
+5    as 1, R_AB's NMOS 1.06/4 µm beside four     40.41     7.79        4.37
+     0.92/4 µm PMOS fingers, sized ladder
+===  ==========================================  ========  ==========  ========
 
-5. Swing against the resistor corner
-=====================================
+Every attempt meets the SNR row. In attempts 1 to 3 the derivative error
+at the lowest setting at ss_cold exceeds 8 %, and no ladder step holds
+there. The longer tail holds its current within 1.6 % over the stage's
+input sweep at ss_cold, against 4.6 % before (Sigmoid stage, section 4.2),
+and the tail's rise with the input no longer offsets part of the output
+mirror's droop. Attempt 4 found that R_AB's balance, not the tail, decides
+the derivative error, and section 4.3 follows it. Attempt 5 meets all three
+rows at every corner, and it is the design of ``design/sigmoid_neuron.toml``.
 
-``awagm size`` measures the 79.3 µm res_xhigh_po_0p69 load at each corner
-with its own ngspice run. It is 250.2 kΩ at tt, sf and fs, 287.7 kΩ at
-ss_cold with high resistors and 212.6 kΩ at ff_hot with low ones, 1.15 and
-0.85 times the tt value. The swing follows, at 1.08 V at ss_cold and 0.85 V
-at ff_hot, so the top of the swing stays 0.72 V below VDD at ss_cold.
+6. Swing against the resistor corner
+====================================
 
-6. Open items
+``awagm size`` measures the 78.2 µm res_xhigh_po_0p69 load at each corner
+with its own ngspice run. It is 246.7 kΩ at tt, sf and fs, 283.7 kΩ at
+ss_cold with high resistors and 209.7 kΩ at ff_hot with low ones, 1.15 and
+0.85 times the tt value. The swing follows, at 1.09 V at ss_cold and 0.85 V
+at ff_hot, so the top of the swing stays 0.71 V below VDD at ss_cold.
+
+7. Results on the schematic
+===========================
+
+The binding rows of the specification were run by ``signoff run
+signoff/sigmoid_neuron.toml`` on this commit's design, on the schematic,
+as the cell has no layout yet. Their worst figures over the five corners,
+or over 40 mismatch samples at tt, are given in the table below with their
+margins.
+
+====================  ===============  ==============  ========  ========
+Row                   Limit            Worst           Where     Margin
+====================  ===============  ==============  ========  ========
+sigmoid_error         at most 4 %      2.29 %          ss_cold   1.71 %
+derivative_error      at most 8 %      7.79 %          ss_cold   0.21 %
+gain_ratio            at least 4       4.37            sf        0.37
+snr                   at least 40 dB   40.41 dB        ff_hot    0.41 dB
+midpoint              −1 to 1 µA,      −0.188 µA       tt, 40    0.81 µA
+                      3σ                               samples
+midpoint_offset       −1 to 1 µA       −0.082 µA       ff_hot    0.92 µA
+supply_current        at most 20 µA    17.15 µA        ff_hot    2.85 µA
+derivative_mismatch   at most 8 %,     181.5 %         tt, 40    missed
+                      3σ                               samples
+snr_mismatch          at least 40 dB,  −60.4 dB        tt, 40    missed
+                      3σ                               samples
+====================  ===============  ==============  ========  ========
+
+The same run held the stage's rows on its extracted layout, with the tail
+node at 0.272 V at ss_cold against 0.25 V, and the stage's area grew from
+984 to 1146 µm² with the longer tails.
+
+The dc bench was also run once outside CI at four crossings that the
+corners allow, by ``bash doc/runs/crossings.sh`` on this commit's design.
+Each adds a corner to a configuration that includes the project's. The
+figures are given in the table below, and every row holds.
+
+==========================  =========  ==========  =======  ===========
+Crossing                    Sigmoid    Derivative  Gain     Midpoint
+                            error (%)  error (%)   ratio    shift (µA)
+==========================  =========  ==========  =======  ===========
+ss at 85 °C, high R and C   2.00       7.27        5.40     −0.080
+ff at −40 °C, low R and C   2.31       7.87        8.01     −0.040
+ss at −40 °C, low R and C   2.27       7.74        4.42     −0.034
+ff at 85 °C, high R and C   1.32       6.85        4.90     −0.109
+==========================  =========  ==========  =======  ===========
+
+The derivative error at ff and −40 °C leaves 0.13 % of margin, the least
+of all runs.
+
+8. Open items
 =============
 
-The gain_ratio row holds at every corner on the schematic with the bent
-ladder of section 3.3, with 4.02 at ss_cold the least. The SNR row is short
-by about 1 dB at every corner, and its one attempt of section 4 costs the
-derivative row at ss_cold. The flatness of R_AB is over its
-budget. The netlist is still written from the design file's hand sizes,
-not from the sizing, and the sizing does not yet write the gain ladder from
-the corners' threshold spread.
+The two mismatch rows miss by far on the schematic. They come from the
+offset and gain difference between the stages, which the matching of the
+stages takes up, with the choice of d and its split between the stages of
+section 4.3. R_AB's flatness at the lowest gain, −6.0 to +2.4 % over the
+corners, is over the plan's ±2 % budget although the derivative row holds.
+The margins of the derivative error, 0.21 % at ss_cold and 0.13 % at the
+crossing of ff and −40 °C, and of the SNR at ff_hot, 0.41 dB, are small.
+The noise bench was not run at the crossings. The tables describe a 1 µm finger, so the
+predicted operating points of other finger widths carry the kit's width
+binning. The whole cell has no layout, and no row is yet measured on an
+extracted netlist.

@@ -230,3 +230,8 @@ def test_sizing_without_a_design_fails(kit_module, tmp_path, text, match):
     path.write_text(text)
     with pytest.raises(design.DesignError, match=match):
         design.load_neuron(path, kit_module)
+
+
+def test_garbled_ratio_fails(raw, kit_module, corners):
+    fails(raw, kit_module, corners, lambda data: data["stage"]["reference"].update(ratio="most"), size.SizeError,
+          "ratio = 'most'")
