@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ import pytest
 
 from awagm import design, neuron, tables
 from awagm import kit as kits
+from conftest import printed_values
 
 ROOT   = Path(__file__).parent.parent
 BUILT  = ROOT / "build" / "tables"
@@ -82,18 +82,8 @@ def direct_voltages(folder, kit, rab, setting, corner, currents):
         lines += [f"alter iin dc = {current!r}", "op", f"let vb{number} = v(iin)", f"print vb{number}"]
     lines += [".endc", ".end", ""]
 
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "rab.sp").write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", "rab.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.strip().startswith("vb"):
-            values[name.strip()] = float(value)
     expected = [f"vb{number}" for number in range(len(currents))]
-    assert result.returncode == 0 and sorted(values) == sorted(expected), \
-        f"direct ngspice run failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    values = printed_values(folder, "rab.sp", lines, expected)
     return np.array([values[name] for name in expected])
 
 

@@ -4,13 +4,13 @@
 
 import copy
 import math
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from awagm import design, size, tables
 from awagm import neuron as equations
+from conftest import printed_values, require_tables
 
 ROOT   = Path(__file__).parent.parent
 DESIGN = ROOT / "design" / "sigmoid_neuron.toml"
@@ -36,7 +36,6 @@ def raw():
 
 @pytest.fixture(scope="module")
 def resolved(raw, kit_module, corners):
-    from conftest import require_tables
     root = require_tables(["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"], list(corners))
     path, data = raw
     return size.resolve(data, path, kit_module, corners, tables.read_limits(LIMITS), root)
@@ -88,17 +87,7 @@ def direct_diode(folder, kit, flavour, width, length, current):
         ".end",
         "",
     ]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "diode.sp").write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", "diode.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.strip() in ("low", "high"):
-            values[name.strip()] = float(value)
-    assert result.returncode == 0 and set(values) == {"low", "high"}, \
-        f"direct ngspice run failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    values = printed_values(folder, "diode.sp", lines, ["low", "high"])
     return values["low"], values["high"]
 
 
