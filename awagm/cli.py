@@ -16,7 +16,7 @@ DESIGN = "design/sigmoid_neuron.toml"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="awagm", description="gm/ID sizing of the sigmoid neuron")
-    parser.add_argument("--design", default=DESIGN, help="sizing input (TOML)")
+    parser.add_argument("--design", default=DESIGN, help="targets and fixed choices of the cell (TOML)")
     parser.add_argument("--build", default="build", help="build folder")
     parser.add_argument("--sizing", help="sizing that netlist and layout read (default: BUILD/design/sigmoid_neuron.json)")
     commands = parser.add_subparsers(dest="command", required=True)

@@ -193,7 +193,8 @@ def read(path, data=None):
     if data is not None:
         return path, data
     if not path.is_file():
-        raise DesignError(f"no design file at {path}")
+        raise DesignError(f"no sizing at {path}; run awagm size" if path.suffix == ".json"
+                          else f"no design file at {path}")
     if path.suffix == ".json":
         try:
             sized = json.loads(path.read_text())

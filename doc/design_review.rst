@@ -153,13 +153,15 @@ finding is closed once all of those exist, and each open finding is an
 ======================
 
 One stage's offset and output current over 40 mismatch samples are given in
-Sigmoid stage, section 4.3. Two such stages differ in offset by √2 times the
-1σ of one, 1.6 mV at 1σ and 4.8 mV at 3σ, against a ΔV of about 7.7 mV, so
-the derivative keeps its sign at 3σ only by that margin. The full output
-current varies by 5.7 % at 1σ, from the tail mirror and the output mirror
-together. Two stages then differ in gain by about 8 % at 1σ, while the
-derivative peak is only about 5.5 % of the swing, so case S1 holds for this
-first cut. The gain mismatch between the stages is the larger term, and the
+Sigmoid stage, section 4.3. With the first cut's tails, two such stages
+differed in offset by √2 times the 1σ of one, 1.6 mV at 1σ and 4.8 mV at
+3σ, against a ΔV of about 7.7 mV, so the derivative kept its sign at 3σ
+only by that margin. The full output current varied by 5.7 % at 1σ, from
+the tail mirror and the output mirror together. Two stages then differed in
+gain by about 8 % at 1σ, while the derivative peak is only about 5.5 % of
+the swing, so case S1 held for that first cut. With the sized design's
+0.84/4 µm tails one stage gives 1.17 mV and 3.7 % at 1σ, and the case still
+holds. The gain mismatch between the stages is the larger term, and the
 sizing of the output mirrors and any sharing of currents between the stages
 is left to the study.
 

@@ -331,7 +331,28 @@ sf        0.968      50.2        0.453       40.89       0.266         40.47
 fs        0.974      50.5        0.441       41.17       0.265         40.75
 ========  =========  ==========  ==========  ==========  ============  ===========
 
-The prediction runs 0.4 to 0.5 dB above the bench. With the first cut's
+The prediction runs 0.4 to 0.5 dB above the bench. The budget at ff_hot,
+where the SNR is least, is given in the table below in units of the output
+current, the noise of VOUT1 − VOUT2 over the 209.7 kΩ load, split into each
+group's thermal and flicker parts. It was made by ``build/venv/bin/python
+doc/runs/snr_budget.py ff_hot``. The peak of D is 209.0 nA there.
+
+===========  ==========  ==========  ==========
+Group        Thermal     Flicker     Total
+             (nA rms)    (nA rms)    (nA rms)
+===========  ==========  ==========  ==========
+tail         0.866       0.705       1.117
+pair         1.036       0.056       1.038
+mirror       0.716       0.272       0.766
+loads        0.681       0.217       0.715
+resistors    0.424       0.000       0.424
+bias         0.115       0.099       0.152
+R_AB         0.001       0.000       0.001
+total        1.730       0.795       1.904
+===========  ==========  ==========  ==========
+
+For 40 dB the total may reach 2.090 nA rms, so the budget has 0.186 nA
+rms to spare. With the first cut's
 0.42/2 µm tails the tails gave more than half of the noise power, 0.420 of
 0.557 mV rms at tt, because the output mirror copies the input branch
 alone and so passes about half of each tail's noise. Their flicker noise

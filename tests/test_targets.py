@@ -213,6 +213,11 @@ def test_design_file_with_targets_is_not_a_sizing(kit_module):
         design.load_neuron(DESIGN, kit_module)
 
 
+def test_missing_sizing_fails(kit_module, tmp_path):
+    with pytest.raises(design.DesignError, match="no sizing at .*; run awagm size"):
+        design.load_neuron(tmp_path / "sigmoid_neuron.json", kit_module)
+
+
 @pytest.mark.parametrize("text, match", [("{}", "no sized design"), ("{", "Expecting")])
 def test_sizing_without_a_design_fails(kit_module, tmp_path, text, match):
     path = tmp_path / "sigmoid_neuron.json"
