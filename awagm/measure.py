@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -252,6 +253,18 @@ def read_limits(path):
     return Limits(sigmoid=values["sigmoid_error"], derivative=values["derivative_error"])
 
 
+def read_step(path):
+    """Design step d between the stages, from the sizing that lists the settings."""
+    path = Path(path)
+    try:
+        step = json.loads(path.read_text()).get("step")
+    except (OSError, json.JSONDecodeError, AttributeError) as error:
+        raise MeasureError(f"no design step in {path}: {error}") from None
+    if isinstance(step, bool) or not isinstance(step, (int, float)) or not math.isfinite(step) or step <= 0:
+        raise MeasureError(f"no design step in {path}: step = {step!r} is not a positive number")
+    return float(step)
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -413,6 +426,18 @@ def midpoint_shift(lowest):
     return lowest.midpoint - DESIGN_MIDPOINT
 
 
+def stage_difference(first, second, step):
+    """Offset of stage 2 against stage 1 in uA of IIN, less the design step, and their swing ratio in %.
+
+    The design step d is in units of n*UT, so it spans d/A of IIN, with A
+    the mean of the two fits' slopes.
+    """
+    if not (first.determined and second.determined):
+        return SHIFT_FAILED, FAILED
+    slope = (first.gain + second.gain) / 2
+    return second.midpoint - first.midpoint - step / slope, 100 * (first.swing / second.swing - 1)
+
+
 def supply(sweeps):
     """Largest supply current over all sweeps, in uA."""
     return max(float(np.max(sweep.supply)) for sweep in sweeps)
@@ -525,7 +550,7 @@ def read_noise_files(folder, name):
 # ----------------------------------------------------------------------------
 
 
-def dc_figures(folder, settings, limits, report=lambda line: None):
+def dc_figures(folder, settings, limits, design_step, report=lambda line: None):
     measured = measure_settings(folder, settings)
     step, roles = pick(settings, measured, limits)
     chosen = {role: measured[name] for role, name in roles.items()}
@@ -549,10 +574,16 @@ def dc_figures(folder, settings, limits, report=lambda line: None):
         figures += [("sigmoid_error_pct_beyond",    measured[beyond].sigmoid_pct),
                     ("derivative_error_pct_beyond", measured[beyond].derivative_pct)]
 
+    # difference between the stages at the lowest gain
+    second = fit_sigmoid(chosen["lowest"].sweep.current, chosen["lowest"].sweep.vout2)
+    offset, gain = stage_difference(lowest, second, design_step)
+
     figures += [
-        ("gain_a_lowest",  lowest.gain),
-        ("gain_a_highest", highest.gain),
-        ("highest_step",   step),
+        ("gain_a_lowest",   lowest.gain),
+        ("gain_a_highest",  highest.gain),
+        ("highest_step",    step),
+        ("stage_offset_ua", offset),
+        ("stage_gain_pct",  gain),
     ]
     return figures
 
@@ -602,7 +633,10 @@ def main(argv=None):
         folder = run_folder()
         settings = design.load_gain(arguments.design)
         limits = read_limits(arguments.limits)
-        figures = (dc_figures if arguments.bench == "dc" else noise_figures)(folder, settings, limits, notes.append)
+        if arguments.bench == "dc":
+            figures = dc_figures(folder, settings, limits, read_step(arguments.design), notes.append)
+        else:
+            figures = noise_figures(folder, settings, limits, notes.append)
         names = [name for name, _ in figures]
         if len(set(names)) != len(names):
             raise MeasureError(f"a figure is named twice in {', '.join(names)}")

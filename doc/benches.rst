@@ -82,6 +82,10 @@ supply_ua                  the largest current from the VDD source over every
                            sweep, IBIAS included.
 =========================  ====================================================
 
+The dc bench also prints ``stage_offset_ua`` and ``stage_gain_pct``, the
+offset and gain difference between the two stages at the lowest setting,
+defined in Matching of the two stages, section 2.
+
 The highest setting is the last ladder step, counted up from the first,
 before which every step holds sigmoid_error and derivative_error within
 their rows. When the first step already fails, the highest setting is the

@@ -2,8 +2,10 @@
 # test_measure.py    bench figures of the neuron on synthetic files
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -90,8 +92,8 @@ class Bench:
     def __init__(self, tmp_path, capsys):
         self.folder = tmp_path / "run"
         self.folder.mkdir()
-        self.design = tmp_path / "design.toml"
-        self.design.write_text(DESIGN)
+        self.design = tmp_path / "sigmoid_neuron.json"
+        self.design.write_text(json.dumps({"design": tomllib.loads(DESIGN), "step": SHIFT}))
         self.capsys = capsys
         for name, gain in GAINS.items():
             write_dc(self.folder, name, gain, LOWEST_MIDPOINT if name == "lowest" else 0.0)
@@ -335,7 +337,7 @@ DC_FIGURES = {
     "sigmoid_error_pct", "derivative_error_pct", "gain_ratio", "midpoint_shift_ua", "supply_ua",
     "sigmoid_error_pct_lowest", "sigmoid_error_pct_nominal", "sigmoid_error_pct_highest",
     "derivative_error_pct_lowest", "derivative_error_pct_nominal", "derivative_error_pct_highest",
-    "gain_a_lowest", "gain_a_highest", "highest_step",
+    "gain_a_lowest", "gain_a_highest", "highest_step", "stage_offset_ua", "stage_gain_pct",
 }
 
 
@@ -565,3 +567,73 @@ def test_run_folder_unset_or_missing_fails(run, monkeypatch, tmp_path, folder):
     status, _, output = run("dc")
     assert status != 0 and output.out == ""
     assert "SIGNOFF_DIR" in output.err
+
+
+# ----------------------------------------------------------------------------
+# Difference between the stages
+# ----------------------------------------------------------------------------
+
+
+def stage_fits(offset, gain_pct, order=("first", "second")):
+    """Fits of two logistics whose stage 2 lies offset uA behind the design step and is gain_pct smaller."""
+    gain, midpoint = 1.6, 0.2
+    swings = {"first": 0.9, "second": 0.9 / (1 + gain_pct / 100)}
+    midpoints = {"first": midpoint, "second": midpoint + SHIFT / gain + offset}
+    fits = {name: measure.fit_sigmoid(CURRENT, sigmoid(gain, midpoints[name], swings[name])) for name in order}
+    return fits["first"], fits["second"]
+
+
+@pytest.mark.parametrize("offset, gain_pct", [(0.03, 0.5), (-0.03, 0.5), (0.03, -0.5), (-0.03, -0.5)])
+def test_stage_difference_recovers_both_signs(offset, gain_pct):
+    first, second = stage_fits(offset, gain_pct)
+    assert measure.stage_difference(first, second, SHIFT) == pytest.approx((offset, gain_pct), abs=1e-6)
+
+
+def test_stage_difference_in_either_order():
+    # stage 2 ahead of stage 1 gives the offset and gain of the opposite sign
+    first, second = stage_fits(0.05, 1.0)
+    offset, gain = measure.stage_difference(second, first, SHIFT)
+    assert offset == pytest.approx(-0.05 - 2 * SHIFT / 1.6, abs=1e-6)
+    assert gain == pytest.approx(100 * (1 / 1.01 - 1), abs=1e-6)
+
+
+def test_stage_offset_hand_calculation():
+    # midpoints 0.2 and 0.4 uA at A = 1.6 /uA: 0.2 uA less 0.2 / 1.6 = 0.125 uA of design step
+    first = measure.fit_sigmoid(CURRENT, sigmoid(1.6, 0.2))
+    second = measure.fit_sigmoid(CURRENT, sigmoid(1.6, 0.4))
+    offset, gain = measure.stage_difference(first, second, 0.2)
+    assert offset == pytest.approx(0.075, abs=1e-6)
+    assert gain == pytest.approx(0.0, abs=1e-6)
+
+
+def test_undetermined_stage_prints_its_failure():
+    first = measure.fit_sigmoid(CURRENT, sigmoid(1.6))
+    flat = measure.fit_sigmoid(CURRENT, np.full(CURRENT.shape, 0.7))
+    assert measure.stage_difference(first, flat, SHIFT) == (measure.SHIFT_FAILED, measure.FAILED)
+    assert measure.stage_difference(flat, first, SHIFT) == (measure.SHIFT_FAILED, measure.FAILED)
+
+
+def test_bench_prints_no_stage_difference_for_equal_stages(run):
+    status, figures, _ = run("dc")
+    assert status == 0
+    assert figures["stage_offset_ua"] == pytest.approx(0.0, abs=1e-5)
+    assert figures["stage_gain_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("{}", "step = None"),
+    ('{"step": -0.2}', "step = -0.2"),
+    ('{"step": "d"}', "step = 'd'"),
+    ("{", "no design step"),
+])
+def test_sizing_without_a_step_fails(run, text, match):
+    sizing = json.loads(run.design.read_text()) if text != "{" else None
+    if sizing is not None:
+        sizing.pop("step")
+        sizing.update(json.loads(text))
+        run.design.write_text(json.dumps(sizing))
+    else:
+        run.design.write_text(text)
+    status, figures, output = run("dc")
+    assert status == 1 and not figures
+    assert re.search(match if text != "{" else "no design step|Expecting", output.err)
