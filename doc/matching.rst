@@ -10,9 +10,9 @@ so any offset or gain difference between the two stages appears in it
 directly. The plan budgets at most 0.9 mV (1σ) of offset between the stages
 and 0.1 % (3σ) of gain difference, at d near 0.2 (awagm architecture,
 section 3.3). This note gives the whole cell's figures over mismatch at tt
-and splits them by device group. The structures that might meet the
-budget, the choice of d and the cell sized at it are still open, and
-section 6 lists them.
+and splits them by device group, and records the attempts made so far. The
+structures that might meet the budget, the choice of d and the cell sized
+at it are still open, and section 7 lists them.
 
 2. Figures
 ==========
@@ -101,13 +101,48 @@ takes each sensitivity as linear and at the lowest gain, and it leaves out
 the resistor heads, whose mismatch coefficient applies to a head of about
 0.1 % of the load.
 
-6. Open items
+6. Attempts
+===========
+
+6.1 Longer loads and output mirrors
+-----------------------------------
+
+The first attempt sizes the devices that set each stage's gain by
+Pelgrom's law. The load, the reference load and the output mirror of each
+stage go from 2 fingers of 1.73/2 µm to 4 fingers of 1.73/4 µm, four times
+the gate area at the same W/L, which halves their threshold sigma. It was
+run by ``bash doc/runs/matching_attempt.sh`` on a copy of this commit's
+design, sized by ``awagm size`` and run over 40 samples at tt on the
+schematic. The figures are given in the table below beside the design's.
+
+========================  ===========  ===========  ==========  ==========
+Figure                    Design       Attempt 1    Budget or   Unit
+                                                    limit
+========================  ===========  ===========  ==========  ==========
+offset, 1σ                1.25         1.11         0.9         mV
+gain difference, 1σ       4.27         2.02         0.033       %
+split, offset             1.549        1.287                    mV
+split, gain difference    5.196        3.044                    %
+derivative_mismatch       181.5        144.3        at most 8   %, 3σ
+snr_mismatch              −60.4        −30.2        at least    dB, 3σ
+                                                    40
+========================  ===========  ===========  ==========  ==========
+
+The gain difference halves, as Pelgrom's law has it, and both rows still
+miss by far. The PMOS row of the stage layout had room for the longer
+fingers beside the pair's row, so the stage's bounding box stays at
+1146.4 µm², and the gate area grows by 62 µm² a stage. Here the split
+lies 51 % above the whole cell's gain difference, against 22 % for the
+design, and the cause was not found.
+
+7. Open items
 =============
 
-The budget asks 130 times less gain difference than the cell has. By
-Pelgrom's law the load and mirror area would have to grow by about 17,000
-times for that, so devices sized for the budget cannot reach it alone, and
-a device shared by both stages or a trim must carry it. The attempts of
-each kind, the design review of a trim, the choice of d and the cell sized
-at it are not done yet, and the stage's offset row is not yet held to
-0.63 mV a pair.
+The budget asks about 130 times less gain difference than the design has,
+and 60 times less than attempt 1. By Pelgrom's law the load and mirror
+area would have to grow by about 17,000 times for that, so devices sized
+for the budget cannot reach it alone, and a device shared by both stages or
+a trim must carry it. The attempts of those two kinds, the design review of
+a trim, the choice of d and the cell sized at it are not done yet, and the
+stage's offset row is not yet held to 0.63 mV a pair. The split's excess
+over the whole cell's figures is not explained.
