@@ -247,8 +247,8 @@ def read_limits(path):
         if len(found) != 1:
             raise MeasureError(f"{path}: {len(found)} [[spec]] rows named {name}, expected one")
         value = found[0].get("max")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise MeasureError(f"{path} [[spec]] {name}: max {value!r} is not a positive number")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise MeasureError(f"{path} [[spec]] {name}: max {value!r} is not a positive finite number")
         values[name] = float(value)
     return Limits(sigmoid=values["sigmoid_error"], derivative=values["derivative_error"])
 
@@ -371,7 +371,7 @@ def peak_of(difference):
 
 def derivative_error(fit, current, difference):
     """Largest |D - k dVOUT1/dIIN| over the sweep, in % of the peak of k dVOUT1/dIIN."""
-    if fit.failure or peak_of(difference) <= 0:
+    if fit.failure:
         return FAILED
 
     # scale without shift, by linear least squares
@@ -380,7 +380,13 @@ def derivative_error(fit, current, difference):
     if scale <= 0:
         return FAILED
     ideal = scale * ideal
-    return float(np.max(np.abs(difference - ideal)) / np.max(ideal) * 100)
+    error = float(np.max(np.abs(difference - ideal)) / np.max(ideal) * 100)
+
+    # A D whose extreme is negative prints the larger of 100 and its error, so
+    # that a statistic over mismatch samples is not clipped at 100.
+    if peak_of(difference) <= 0:
+        return max(FAILED, error)
+    return error
 
 
 def measure(sweep):
@@ -432,7 +438,10 @@ def stage_difference(first, second, step):
     The design step d is in units of n*UT, so it spans d/A of IIN, with A
     the mean of the two fits' slopes.
     """
-    if not (first.determined and second.determined):
+
+    # Refuse a fit that fails any rule, not only one left undetermined, because
+    # a converged fit whose transition leaves the sweep gives an extrapolated offset.
+    if first.failure or second.failure:
         return SHIFT_FAILED, FAILED
     slope = (first.gain + second.gain) / 2
     return second.midpoint - first.midpoint - step / slope, 100 * (first.swing / second.swing - 1)
@@ -458,8 +467,10 @@ def failures(measured, report):
     for name, entry in measured.items():
         if entry.fit.failure:
             report(f"{name} prints {FAILED:g}: {entry.fit.failure}")
+        elif peak_of(entry.sweep.difference) <= 0:
+            report(f"{name} prints {entry.derivative_pct:g} for the derivative: D does not peak positive")
         elif entry.derivative_pct == FAILED:
-            report(f"{name} prints {FAILED:g} for the derivative: D does not peak positive")
+            report(f"{name} prints {FAILED:g} for the derivative: D runs against the sigmoid's slope")
 
 
 # ----------------------------------------------------------------------------
@@ -477,7 +488,10 @@ def integrated_noise(frequency, density):
         if first <= 0 or second <= 0:
             total += (first + second) / 2 * (frequency[index + 1] - frequency[index])
             continue
-        exponent = math.log(second / first) / math.log(ratio)
+
+        # Take the exponent from the logarithms of the densities, because the
+        # quotient of two powers of a garbled spectrum can overflow or reach zero.
+        exponent = 2 * (math.log(density[index + 1]) - math.log(density[index])) / math.log(ratio)
         if abs(exponent + 1) < 1e-9:
             total += first * frequency[index] * math.log(ratio)
         else:
@@ -539,6 +553,8 @@ def read_noise_files(folder, name):
     # The total must come from the same spectrum; a V^2 total or another band
     # would leave this agreement by far.
     total = integrated_noise(frequency, density)
+    if not math.isfinite(total):
+        raise MeasureError(f"{noise_path}: the spectrum integrates to {total:g} V rms, not a finite total")
     if abs(total - peak.noise) > NOISE_AGREEMENT * peak.noise:
         raise MeasureError(f"{peak_path}:2: onoise_total {peak.noise:.4g} V differs from the "
                            f"{total:.4g} V rms of {noise_path}")

@@ -185,6 +185,13 @@ def test_falling_or_flat_output_prints_100(vout):
     assert not fit.determined
 
 
+def test_small_falling_output_prints_100():
+    # A swing of -0.5 mV would otherwise print a residual over S as -0.0.
+    fit, error = fit_error(sigmoid(2.0, swing=-5e-4, offset=0.7))
+    assert fit.failure == "the output falls"
+    assert measure.number(error) == "100.000000"
+
+
 # ----------------------------------------------------------------------------
 # Derivative
 # ----------------------------------------------------------------------------
@@ -192,15 +199,17 @@ def test_falling_or_flat_output_prints_100(vout):
 
 @pytest.mark.parametrize("shift", [0.1, 0.2])
 def test_forward_difference_error_is_19_shift(shift):
-    # D = S (sigma(x) - sigma(x - d)) is the derivative at x - d / 2, whose largest
-    # slope error against the derivative at x is 0.096 d / 0.25 of its peak.
+    # D = S (sigma(x) - sigma(x - d)) is about d S sigma' at x - d / 2. The
+    # steepest slope of sigma' is 1 / (6 sqrt 3) = 0.0962, so the half step
+    # moves sigma' by at most 0.0962 d / 2, which is 0.0962 d / 2 / 0.25 =
+    # 19.2 d % of its peak of 0.25.
     vout1 = sigmoid(1.5)
     fit = measure.fit_sigmoid(CURRENT, vout1)
     error = measure.derivative_error(fit, CURRENT, vout1 - sigmoid(1.5, shift=shift))
     assert error == pytest.approx(19.2 * shift, rel=0.1)
 
 
-@pytest.mark.parametrize("first, last", [(0.01, 0.005), (0.005, 0.01)])
+@pytest.mark.parametrize("first, last", [(0.01, 0.005), (0.005, 0.01), (-0.01, 0.005), (0.005, -0.01)])
 def test_derivative_error_at_either_end(first, last):
     vout1 = sigmoid(1.5)
     fit = measure.fit_sigmoid(CURRENT, vout1)
@@ -213,6 +222,16 @@ def test_derivative_error_at_either_end(first, last):
     assert error == pytest.approx(0.01 / 0.05 * 100, rel=0.02)
 
 
+def test_error_is_in_percent_of_the_scaled_slope():
+    # A plateau point 0.1 V above the fit leaves k alone and errs by twice the
+    # 0.05 V peak of k dVOUT1/dIIN, though D itself now peaks at 0.1 V.
+    vout1 = sigmoid(1.5)
+    fit = measure.fit_sigmoid(CURRENT, vout1)
+    difference = vout1 - sigmoid(1.5, shift=0.2)
+    difference[10] += 0.1
+    assert measure.derivative_error(fit, CURRENT, difference) == pytest.approx(200.0, rel=0.01)
+
+
 def test_negative_derivative_prints_100():
     # VOUT2 shifted toward lower IIN makes D negative.
     vout1 = sigmoid(1.5)
@@ -221,14 +240,31 @@ def test_negative_derivative_prints_100():
 
 
 # A spike on a plateau beyond the whole peak, of the other sign, decides the
-# extreme of D but barely moves k.
-@pytest.mark.parametrize("sign", [1, -1], ids=["negative extreme", "negative k"])
-def test_negative_d_prints_100(sign):
+# extreme of D but barely moves k. Against the 0.05 V peak of k dVOUT1/dIIN
+# a spike of -0.06 V errs by 120 %.
+@pytest.mark.parametrize("sign, error", [(1, 120.0), (-1, measure.FAILED)], ids=["negative extreme", "negative k"])
+def test_negative_d_prints_at_least_100(sign, error):
     vout1 = sigmoid(1.5)
     fit = measure.fit_sigmoid(CURRENT, vout1)
     difference = sign * (vout1 - sigmoid(1.5, shift=0.2))
     difference[10] = -sign * 0.06
+    assert measure.derivative_error(fit, CURRENT, difference) == pytest.approx(error, rel=0.01)
+
+
+def test_negative_extreme_under_100_prints_100():
+    # The slope of a logistic in x has area 1, squared area 1 / 6 and peak
+    # 1 / 4, so k fitted to a flat D of 0.05 V peaks at 0.05 * 6 / 4 = 0.075 V.
+    # A plateau point of -0.06 V then errs by 0.06 / 0.075 = 80 %.
+    fit = measure.fit_sigmoid(CURRENT, sigmoid(1.5))
+    difference = np.full(CURRENT.shape, 0.05)
+    difference[10] = -0.06
+    assert measure.peak_of(difference) == -0.06
     assert measure.derivative_error(fit, CURRENT, difference) == measure.FAILED
+
+
+@pytest.mark.parametrize("values, extreme", [([0.05, -0.06], -0.06), ([-0.05, 0.06], 0.06)])
+def test_extreme_of_d_in_either_order(values, extreme):
+    assert measure.peak_of(np.array(values)) == extreme
 
 
 def test_failed_fit_fails_the_derivative():
@@ -265,8 +301,21 @@ def test_gain_ratio_of_two_settings():
     assert measure.gain_ratio(lowest, lowest, 0) == 1.0
 
 
+def test_undetermined_lowest_setting_at_step_0_prints_the_worst_ratio():
+    flat = measure.fit_sigmoid(CURRENT, np.full(CURRENT.shape, 0.7))
+    assert measure.gain_ratio(flat, flat, 0) == measure.RATIO_FAILED
+
+
 def test_limits_are_read_by_row_name():
     assert measure.read_limits(LIMITS) == measure.Limits(sigmoid=4.0, derivative=8.0)
+
+
+@pytest.mark.parametrize("value", ["inf", "nan", "0", "-4"])
+def test_limit_that_is_not_a_positive_finite_number_fails(tmp_path, value):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace("max    = 4\n", f"max    = {value}\n", 1))
+    with pytest.raises(measure.MeasureError, match="sigmoid_error: max .* is not a positive finite number"):
+        measure.read_limits(path)
 
 
 def test_limits_without_a_row_fail(tmp_path):
@@ -305,6 +354,19 @@ def test_gain_that_never_falls_is_an_error():
 def test_flat_noise_integrates_to_its_rms():
     density = np.full(NOISE.shape, 1e-8)
     assert measure.integrated_noise(NOISE, density) == pytest.approx(1e-8 * math.sqrt(1e6 - 1e3), rel=1e-9)
+
+
+def test_flicker_noise_integrates_to_the_logarithm():
+    density = 1e-6 / np.sqrt(NOISE)
+    assert measure.integrated_noise(NOISE, density) == pytest.approx(math.sqrt(1e-12 * math.log(1000)), rel=1e-9)
+
+
+def test_zero_density_point_gives_a_finite_total():
+    # trapezoid up to the zero, flat beyond it
+    density = np.full(NOISE.shape, 1e-8)
+    density[0] = 0.0
+    total = 1e-16 * ((NOISE[1] - NOISE[0]) / 2 + NOISE[-1] - NOISE[1])
+    assert measure.integrated_noise(NOISE, density) == pytest.approx(math.sqrt(total), rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -373,9 +435,16 @@ def test_highest_setting_stops_at_the_first_failing_step(run, broken, failure, s
 
     # the step beyond is the broken one
     if "bump" in failure:
+        broken = "sigmoid_error_pct"
         assert figures["sigmoid_error_pct_beyond"] == pytest.approx(5.0, rel=0.03)
     else:
+        broken = "derivative_error_pct"
         assert figures["derivative_error_pct_beyond"] > 8.0
+
+    # worst of the three roles, the broken step left out
+    for figure in ("sigmoid_error_pct", "derivative_error_pct"):
+        assert figures[figure] == max(figures[f"{figure}_{role}"] for role in measure.ROLES)
+    assert figures[broken] < figures[f"{broken}_beyond"]
 
 
 def test_limits_move_the_highest_step(run, tmp_path):
@@ -408,6 +477,24 @@ def test_supply_is_the_largest_of_all_settings(run, first, last):
     status, figures, output = run("dc")
     assert status == 0, output.err
     assert figures["supply_ua"] == pytest.approx(max(first, last))
+
+
+# A spike of the other sign on the plateau of nominal's D, as in the
+# derivative cases above.
+@pytest.mark.parametrize("sign, note", [
+    (1,  "nominal prints 1[0-9][0-9][.0-9]* for the derivative: D does not peak positive"),
+    (-1, "nominal prints 100 for the derivative: D runs against the sigmoid's slope"),
+], ids=["negative extreme", "negative k"])
+def test_derivative_notes(run, sign, note):
+    vout1 = sigmoid(GAINS["nominal"])
+    difference = sign * (vout1 - sigmoid(GAINS["nominal"], shift=SHIFT))
+    difference[10] = -sign * 0.06
+    write(run.folder / "dc_nominal.txt", "dc", CURRENT * 1e-6, vout1, vout1 - difference,
+          np.broadcast_to(SUPPLY, CURRENT.shape) * 1e-6)
+    status, figures, output = run("dc")
+    assert status == 0, output.err
+    assert figures["derivative_error_pct"] == figures["derivative_error_pct_nominal"] >= measure.FAILED
+    assert re.search(note, output.err), output.err
 
 
 def test_falling_lowest_setting_prints_the_worst(run):
@@ -481,6 +568,67 @@ def test_gain_step_at_the_top_keeps_the_peak_snr(run):
     assert measured.derivative_pct > 8
 
 
+@pytest.mark.parametrize("factor, agrees", [
+    (2.0,   False),
+    (0.5,   False),
+    (1.021, False),
+    (0.979, False),
+    (1.019, True),
+    (0.981, True),
+])
+def test_noise_total_agrees_with_the_spectrum_on_both_sides(run, factor, agrees):
+    write(run.folder / "peak_ladder01.txt", "peak", [0.0], [PEAK], [RMS * factor])
+    status, _, output = run("noise")
+    assert (status == 0) == agrees, output.err
+    if not agrees:
+        assert re.search("peak_ladder01.txt:2: onoise_total .* differs .*noise_ladder01.txt", output.err)
+
+
+@pytest.mark.parametrize("factor, agrees", [(1.0, True), (2.0, False)])
+def test_zero_density_point_is_checked_against_the_total(run, factor, agrees):
+    density = np.full(NOISE.shape, RMS / math.sqrt(NOISE[-1] - NOISE[0]))
+    density[0] = 0.0
+
+    # trapezoids, exact where the density is flat
+    total = math.sqrt(float(np.sum((density[1:] ** 2 + density[:-1] ** 2) / 2 * np.diff(NOISE))))
+    write(run.folder / "noise_nominal.txt", "noise", NOISE, density)
+    write(run.folder / "peak_nominal.txt", "peak", [0.0], [PEAK], [total * factor])
+    status, _, output = run("noise")
+    assert (status == 0) == agrees, output.err
+
+
+# A density of 1e-160 V/sqrt(Hz) next to 1 V/sqrt(Hz) overflowed the quotient
+# of their powers into a NaN total, which passed the agreement check. Two of
+# 1e200 V/sqrt(Hz) overflow the powers themselves.
+@pytest.mark.filterwarnings("ignore:overflow encountered:RuntimeWarning")
+@pytest.mark.parametrize("densities", [("1.0e-160", "1.0e+00"), ("1.0e+200", "1.0e+200")],
+                         ids=["quotient overflows", "powers overflow"])
+def test_spectrum_of_no_finite_total_stops_the_noise_bench(run, densities):
+    path = run.folder / "noise_nominal.txt"
+    for number, density in zip((20, 21), densities):
+        replace_line(path, number, second_word(density))
+    status, _, output = run("noise")
+    assert status != 0 and output.out == ""
+    assert "noise_nominal.txt: the spectrum integrates to inf V rms, not a finite total" in output.err
+
+
+@pytest.mark.parametrize("total", [math.nan, math.inf])
+def test_total_that_is_not_finite_names_the_spectrum(run, monkeypatch, total):
+    monkeypatch.setattr(measure, "integrated_noise", lambda frequency, density: total)
+    with pytest.raises(measure.MeasureError, match="noise_lowest.txt: .* not a finite total"):
+        measure.read_noise_files(run.folder, "lowest")
+
+
+def test_least_snr_leaves_out_the_step_beyond(run):
+    # ladder03 fails its sigmoid limit, so its low snr is no role's
+    write_dc(run.folder, "ladder03", GAINS["ladder03"], bump=0.05, at=20)
+    write_noise(run.folder, "ladder03", rms=1e-3)
+    status, figures, output = run("noise")
+    assert status == 0, output.err
+    assert figures["highest_step"] == 2
+    assert figures["snr_db"] == pytest.approx(60.0, abs=1e-4)
+
+
 def test_gain_that_never_falls_stops_the_noise_bench(run):
     write_noise(run.folder, "nominal", poles=(5e6, 2e9))
     status, figures, output = run("noise")
@@ -503,9 +651,11 @@ def second_word(word):
     return lambda line: " ".join([line.split()[0], word] + line.split()[2:])
 
 
-def off_grid(line):
-    words = line.split()
-    return " ".join([f"{float(words[0]) + 2e-12: .8e}"] + words[1:])
+def off_grid(shift):
+    def change(line):
+        words = line.split()
+        return " ".join([f"{float(words[0]) + shift: .8e}"] + words[1:])
+    return change
 
 
 def square_volts(line):
@@ -521,7 +671,8 @@ BREAKS = [
     ("header",       "dc",    "dc_lowest.txt",     1,    lambda line: line.replace("vout1", "v"),   "header"),
     ("empty line",   "dc",    "dc_lowest.txt",     100,  lambda line: "",                           "0 columns"),
     ("5 columns",    "dc",    "dc_lowest.txt",     100,  lambda line: line + " 1.0",                "5 columns"),
-    ("off grid",     "dc",    "dc_lowest.txt",     100,  off_grid,                                  "i-sweep .* off the grid"),
+    ("above grid",   "dc",    "dc_lowest.txt",     100,  off_grid(2e-12),                           "i-sweep .* off the grid"),
+    ("below grid",   "dc",    "dc_lowest.txt",     100,  off_grid(-2e-12),                          "i-sweep .* off the grid"),
     ("supply sign",  "dc",    "dc_ladder01.txt",   30,   lambda line: line.replace(" 5.0", "-5.0"), "isupply"),
     ("vout2 far",    "dc",    "dc_ladder01.txt",   40,   lambda line: " ".join(line.split()[:2] + ["-4.03973275e+03"] + line.split()[3:]), "vout2 of -4039.73 V lies outside"),
     ("vout1 high",   "dc",    "dc_nominal.txt",    60,   second_word("2.50100000e+00"),             "vout1 of 2.501 V lies outside"),
@@ -529,7 +680,10 @@ BREAKS = [
     ("missing ac",   "noise", "ac_nominal.txt",    None, None,                                      "no file"),
     ("noise line",   "noise", "noise_lowest.txt",  10,   second_word("1.0e-08.5"),                  "unparsed line"),
     ("ac nan",       "noise", "ac_ladder02.txt",   121,  lambda line: line.split()[0] + " 1 nan",   "not finite"),
-    ("peak outside", "noise", "peak_nominal.txt",  2,    lambda line: " 5.1e-06" + line[15:],       "iin .* outside the sweep"),
+    ("peak above",   "noise", "peak_nominal.txt",  2,    lambda line: " 5.1e-06" + line[15:],       "iin .* outside the sweep"),
+    ("peak below",   "noise", "peak_nominal.txt",  2,    lambda line: "-5.1e-06" + line[15:],       "iin .* outside the sweep"),
+    ("noise below",  "noise", "noise_ladder02.txt", 30,  second_word("-1.0e-12"),                   "onoise_spectrum .* at least 0"),
+    ("gain below",   "noise", "ac_lowest.txt",     40,   lambda line: line.split()[0] + " 1 -1",    "gain2 .* at least 0"),
     ("total in V2",  "noise", "peak_ladder01.txt", 2,    square_volts,                              "onoise_total .* differs"),
 ]
 
@@ -548,6 +702,13 @@ def test_broken_file_prints_no_figure(run, bench, name, number, change, error):
     assert status != 0
     assert output.out == ""
     assert re.search(pattern, output.err), output.err
+
+
+@pytest.mark.parametrize("shift", [0.9e-12, -0.9e-12])
+def test_sweep_within_its_grid_tolerance_is_read(run, shift):
+    path = run.folder / "dc_lowest.txt"
+    replace_line(path, 100, off_grid(shift))
+    assert measure.read_dc(path).current[98] == pytest.approx(-0.1 + shift * 1e6, abs=1e-9)
 
 
 def test_short_sweep_prints_no_figure(run):
@@ -606,11 +767,35 @@ def test_stage_offset_hand_calculation():
     assert gain == pytest.approx(0.0, abs=1e-6)
 
 
+# d = 0.2 spans 0.2 / 1.8 uA of IIN at the mean slope of 1.6 and 2.0 /uA, so
+# midpoints 0.2 uA apart leave 0.2 - 0.2 / 1.8 = 0.0889 uA.
+@pytest.mark.parametrize("gains, offset", [((1.6, 2.0), 0.2 - 0.2 / 1.8), ((2.0, 1.6), 0.2 - 0.2 / 1.8)])
+def test_stage_offset_at_unequal_slopes(gains, offset):
+    first = measure.fit_sigmoid(CURRENT, sigmoid(gains[0], 0.2))
+    second = measure.fit_sigmoid(CURRENT, sigmoid(gains[1], 0.4))
+    assert measure.stage_difference(first, second, 0.2)[0] == pytest.approx(offset, abs=1e-6)
+
+
 def test_undetermined_stage_prints_its_failure():
     first = measure.fit_sigmoid(CURRENT, sigmoid(1.6))
     flat = measure.fit_sigmoid(CURRENT, np.full(CURRENT.shape, 0.7))
     assert measure.stage_difference(first, flat, SHIFT) == (measure.SHIFT_FAILED, measure.FAILED)
     assert measure.stage_difference(flat, first, SHIFT) == (measure.SHIFT_FAILED, measure.FAILED)
+
+
+# A converged fit whose transition leaves the sweep, or is under four steps
+# wide, is determined but fails.
+@pytest.mark.parametrize("vout", [
+    sigmoid(1.6, 3.8),
+    sigmoid(2 * math.log(9) / (3.9 * measure.SWEEP_STEP)),
+], ids=["leaves the sweep", "narrow"])
+@pytest.mark.parametrize("stage", ["first", "second"])
+def test_failed_stage_fit_prints_the_failed_figures(vout, stage):
+    failed = measure.fit_sigmoid(CURRENT, vout)
+    sound = measure.fit_sigmoid(CURRENT, sigmoid(1.6, 0.2))
+    assert failed.determined and failed.failure
+    fits = (failed, sound) if stage == "first" else (sound, failed)
+    assert measure.stage_difference(*fits, SHIFT) == (measure.SHIFT_FAILED, measure.FAILED)
 
 
 def test_bench_prints_no_stage_difference_for_equal_stages(run):
