@@ -102,6 +102,8 @@ def _number(table, key, where, kind=float, lowest=0.0, highest=None):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}: {key} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise DesignError(f"{where}: {key} = {value!r} is not a finite number")
     if kind is int and int(value) != value:
         raise DesignError(f"{where}: {key} = {value!r} is not a whole number")
     if not value > lowest:
@@ -149,9 +151,10 @@ def _device(table, name, drain, gate, source, body, path, kit, section="stage"):
     _refuse_unknown(entry, allowed, where)
 
     # R_AB's PMOS may sit in a well of its own on node A
-    body = entry.get("well", body)
-    if body not in ("VSS", "VDD", "VREF1"):
-        raise DesignError(f"{where}: well = {body!r} must be VDD or VREF1")
+    if "well" in entry:
+        body = entry["well"]
+        if body not in ("VDD", "VREF1"):
+            raise DesignError(f"{where}: well = {body!r} must be VDD or VREF1")
 
     # flavour
     flavour = _kit_name(entry, "flavour", where, kit.model, "device name")
@@ -223,7 +226,9 @@ def load_stage(path, kit, data=None):
     # tail ratio by fingers
     bias, tail = stage.device("bias"), stage.device("tail")
     if (tail.width, tail.length, tail.flavour) != (bias.width, bias.length, bias.flavour):
-        raise DesignError(f"{path}: the tail's fingers must equal the bias device's finger")
+        raise DesignError(f"{path} [stage.tail]: {tail.flavour} of w = {tail.width} um, l = {tail.length} um "
+                          f"differs from the bias device's finger, {bias.flavour} of w = {bias.width} um, "
+                          f"l = {bias.length} um")
     if tail.fingers != stage.tail_units * bias.fingers:
         raise DesignError(f"{path}: tail has {tail.fingers} fingers, "
                           f"tail_units {stage.tail_units} times the bias device's {bias.fingers}")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_design.py    sizing input of the stage
+# test_design.py    design reader of the stage, cell and gain
 # ----------------------------------------------------------------------------
 
 import re
@@ -131,3 +131,126 @@ def test_pair_at_the_size_limits(kit, cases, tmp_path, key, value, loads):
     else:
         with pytest.raises(design.DesignError, match="has no model"):
             design.load_stage(path, kit)
+
+
+# ----------------------------------------------------------------------------
+# Bounds of the stage
+# ----------------------------------------------------------------------------
+
+# edit of the good case      replaced by                   error
+ZERO_EDITS = (
+    ("ibias      = 1e-6",    "ibias      = 0",             "ibias = 0 must be above 0"),
+    ("vref       = 0.8",     "vref       = 0",             "vref = 0 must be above 0"),
+    ("vout_top   = 1.36",    "vout_top   = 0",             "vout_top = 0 must be above 0"),
+    ("tail_units = 3",       "tail_units = 0",             "tail_units = 0 must be above 0"),
+    ("w          = 2.0",     "w          = 0",             "w = 0 must be above 0"),
+    ("l          = 1.0",     "l          = 0",             "l = 0 must be above 0"),
+    (MIRROR,                 MIRROR.replace("fingers    = 2", "fingers    = 0"), "fingers = 0 must be above 0"),
+    (MIRROR,                 MIRROR + "\nratio      = 0", "ratio = 0 must be above 0"),
+)
+
+
+@pytest.mark.parametrize("old, new, error", ZERO_EDITS)
+def test_zero_fails(kit, cases, tmp_path, old, new, error):
+    with pytest.raises(design.DesignError, match=error):
+        design.load_stage(edited(cases, tmp_path, old, new), kit)
+
+
+@pytest.mark.parametrize("old, new, key, value", [
+    ("ibias      = 1e-6",  "ibias      = 20e-6",  "ibias",    20e-6),
+    ("vref       = 0.8",   "vref       = 1.8",    "vref",     1.8),
+    ("vout_top   = 1.36",  "vout_top   = 1.8",    "vout_top", 1.8),
+])
+def test_value_at_its_highest_loads(kit, cases, tmp_path, old, new, key, value):
+    stage = design.load_stage(edited(cases, tmp_path, old, new), kit)
+    assert getattr(stage, key) == value
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ("ibias      = 1e-6",  "ibias      = 20.001e-6", "ibias = 2.0001e-05 must be at most 2e-05"),
+    ("vref       = 0.8",   "vref       = 1.801",     "vref = 1.801 must be at most 1.8"),
+    ("vout_top   = 1.36",  "vout_top   = 1.801",     "vout_top = 1.801 must be at most 1.8"),
+])
+def test_value_just_above_its_highest_fails(kit, cases, tmp_path, old, new, error):
+    with pytest.raises(design.DesignError, match=error):
+        design.load_stage(edited(cases, tmp_path, old, new), kit)
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ("ibias      = 1e-6",  "ibias      = nan",       "ibias = nan is not a finite number"),
+    (MIRROR,               MIRROR.replace("fingers    = 2", "fingers    = inf"), "fingers = inf is not a finite number"),
+])
+def test_value_that_is_not_finite_fails(kit, cases, tmp_path, old, new, error):
+    with pytest.raises(design.DesignError, match=error):
+        design.load_stage(edited(cases, tmp_path, old, new), kit)
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_pair_of_infinite_size_fails(kit, cases, tmp_path, key):
+    path = resized(cases, tmp_path, ("input", "reference"), key, "inf")
+    with pytest.raises(design.DesignError, match=f"{key} = inf is not a finite number"):
+        design.load_stage(path, kit)
+
+
+@pytest.mark.parametrize("key, value, error", [
+    ("l",       2.5,               "nfet_01v8 of w = 1.0 um, l = 2.5 um differs"),
+    ("flavour", '"nfet_01v8_lvt"', "nfet_01v8_lvt of w = 1.0 um, l = 2.0 um differs"),
+])
+def test_tail_finger_unlike_the_bias_finger_fails(kit, cases, tmp_path, key, value, error):
+    path = resized(cases, tmp_path, ("tail",), key, value)
+    with pytest.raises(design.DesignError, match=f"{error} from the bias device's finger"):
+        design.load_stage(path, kit)
+
+
+# ----------------------------------------------------------------------------
+# Whole cell and gain settings
+# ----------------------------------------------------------------------------
+
+RAB_P   = '[neuron.rab_p]\nflavour    = "pfet_01v8_lvt"'
+LOWEST  = "lowest     = [1.8, 0.0]"
+NOMINAL = "nominal    = [1.7, 0.1]"
+LADDER  = "ladder     = [[1.75, 0.05], [1.70, 0.10], [1.65, 0.15]]"
+
+
+def load_edited_neuron(kit, tmp_path, old, new):
+    return design.load_neuron(edited_case("neuron_good.toml", tmp_path, old, new), kit)
+
+
+@pytest.mark.parametrize("well", ["VDD", "VREF1"])
+def test_rab_well_on_a_known_net_loads(kit, tmp_path, well):
+    neuron = load_edited_neuron(kit, tmp_path, RAB_P, f'{RAB_P}\nwell       = "{well}"')
+    assert neuron.devices[1].body == well
+
+
+@pytest.mark.parametrize("new, error", [
+    (f'{RAB_P}\nwell       = "IIN"',                                     "well = 'IIN' must be VDD or VREF1"),
+    (f'{RAB_P}\nwell       = 1',                                         "well = 1 must be VDD or VREF1"),
+    (RAB_P.replace("pfet", "nfet") + '\nwell       = "VSS"',             "well = 'VSS' must be VDD or VREF1"),
+])
+def test_rab_well_on_another_net_fails(kit, tmp_path, new, error):
+    with pytest.raises(design.DesignError, match=error):
+        load_edited_neuron(kit, tmp_path, RAB_P, new)
+
+
+def test_load_resistor_of_infinite_length_fails(kit, tmp_path):
+    with pytest.raises(design.DesignError, match="l = inf is not a finite number"):
+        load_edited_neuron(kit, tmp_path, "l          = 50.0", "l          = inf")
+
+
+@pytest.mark.parametrize("old, new, error", [
+    (NOMINAL, "nominal    = [1.81, 0.1]",  "nominal = \\[1.81, 0.1\\] lies outside 0 to 1.8 V"),
+    (NOMINAL, "nominal    = [-0.01, 0.1]", "nominal = \\[-0.01, 0.1\\] lies outside 0 to 1.8 V"),
+    (NOMINAL, "nominal    = [1.7, -0.01]", "nominal = \\[1.7, -0.01\\] lies outside 0 to 1.8 V"),
+    (LADDER,  LADDER.replace("1.70", "1.81"), "ladder02 = \\[1.81, 0.1\\] lies outside 0 to 1.8 V"),
+    (LOWEST,  "lowest     = [1.8, 0.1]",   "lowest = \\[1.8, 0.1\\] must be \\[1.8, 0\\]"),
+    (LOWEST,  "lowest     = [1.79, 0.0]",  "lowest = \\[1.79, 0\\] must be \\[1.8, 0\\]"),
+])
+def test_setting_out_of_place_fails(kit, tmp_path, old, new, error):
+    with pytest.raises(design.DesignError, match=error):
+        load_edited_neuron(kit, tmp_path, old, new)
+
+
+@pytest.mark.parametrize("value", [(0.0, 1.8), (1.8, 0.0)])
+def test_setting_at_the_rails_loads(kit, tmp_path, value):
+    neuron = load_edited_neuron(kit, tmp_path, NOMINAL, f"nominal    = [{value[0]}, {value[1]}]")
+    assert (neuron.settings[1].vn, neuron.settings[1].vp) == value

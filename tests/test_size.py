@@ -9,12 +9,12 @@ from pathlib import Path
 import pytest
 
 from awagm import design, neuron, size, tables
+from conftest import require_tables
 
 ROOT   = Path(__file__).parent.parent
 DESIGN = ROOT / "design" / "sigmoid_neuron.toml"
 SIZING = ROOT / size.OUTPUT
 LIMITS = ROOT / tables.LIMITS
-BUILT  = ROOT / "build" / "tables"
 
 
 @pytest.fixture(scope="module")
@@ -33,6 +33,16 @@ def cell(kit_module):
 def kit_module():
     from awagm import kit as kits
     return kits.load()
+
+
+@pytest.fixture(scope="module")
+def built(cell, corners):
+    return require_tables(sorted({device.flavour for device in cell.devices}), list(corners))
+
+
+@pytest.fixture(scope="module")
+def report(cell, corners, kit_module, built):
+    return size.size(cell, corners, kit_module, built)
 
 
 # ----------------------------------------------------------------------------
@@ -62,18 +72,18 @@ def test_load_resistance_without_ngspice_output_fails(cell, corners, kit_module,
 # ----------------------------------------------------------------------------
 
 
-def test_well_on_vdd_stops_the_sizing_at_ss_cold(cell, kit_module):
+def test_well_on_vdd_stops_the_sizing_at_ss_cold(cell, kit_module, built):
     # R_AB's PMOS in the common well has no overdrive at ss_cold, as in the first cut
     _, data = design.read(SIZING)
     data = copy.deepcopy(data)
     assert data["neuron"]["rab_p"].pop("well") == "VREF1"
     cell = design.load_neuron(SIZING, kit_module, data)
     with pytest.raises(neuron.SizingError, match="ss_cold, setting lowest"):
-        size.rab_settings(cell, "ss_cold", BUILT)
+        size.rab_settings(cell, "ss_cold", built)
 
 
-def test_ladder_use_ends_at_the_first_device_off(cell):
-    rows = size.rab_settings(cell, "ss_cold", BUILT)
+def test_ladder_use_ends_at_the_first_device_off(cell, built):
+    rows = size.rab_settings(cell, "ss_cold", built)
     usable = [row["usable"] for row in rows]
     first_off = next(index for index, row in enumerate(rows)
                      if not (row["overdrive_n"] > 0 and row["overdrive_p"] > 0))
@@ -81,9 +91,18 @@ def test_ladder_use_ends_at_the_first_device_off(cell):
     assert "r_ab" in rows[first_off - 1] and "r_ab" not in rows[first_off]
 
 
-def test_eq8_stands_beside_the_tables(cell):
-    lowest = size.rab_settings(cell, "tt", BUILT)[0]
+def test_eq8_stands_beside_the_tables(cell, built):
+    lowest = size.rab_settings(cell, "tt", built)[0]
     assert lowest["r_ab_eq8"] == pytest.approx(lowest["r_ab"], rel=0.05)
+
+
+@pytest.mark.parametrize("lowest", [{"tt": 1.0, "ss_cold": 2.0}, {"tt": 2.0, "ss_cold": 1.0}])
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_ratio_takes_its_own_corner_lowest(cell, built, lowest, corner):
+    rab = neuron.rab_of(cell)
+    setting = cell.settings[1]
+    ratio, _ = size.ratio_at(rab, corner, setting.vn, setting.vp, lowest, built)
+    assert ratio == pytest.approx(neuron.resistance(rab, setting, corner, built) / lowest[corner], rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -91,8 +110,7 @@ def test_eq8_stands_beside_the_tables(cell):
 # ----------------------------------------------------------------------------
 
 
-def test_report_holds_every_device_at_every_corner(cell, corners, kit_module, tmp_path):
-    report = size.size(cell, corners, kit_module, BUILT)
+def test_report_holds_every_device_at_every_corner(cell, corners, report, tmp_path):
     path = size.write(report, tmp_path / "sigmoid_neuron.json")
     written = json.loads(path.read_text())
     names = {device.name for device in cell.devices}
@@ -120,6 +138,25 @@ def test_transition_width_hand_calculation():
     # 10-90 % of a logistic of slope 1/(n UT) in V_B, seen through 25 kOhm
     assert size.transition_width(0.038, 25e3) == pytest.approx(2 * 2.1972246 * 0.038 / 25e3, rel=1e-6)
     assert size.transition_width(0.038, 25e3) == pytest.approx(6.6795e-6, rel=1e-4)
+
+
+def test_transition_comes_from_the_lowest_setting(cell, corners, report, built):
+    rab = neuron.rab_of(cell)
+    for corner in corners:
+        entry = report["corners"][corner]
+        r_ab = neuron.resistance(rab, cell.settings[0], corner, built)
+        assert entry["transition_ua"] == pytest.approx(1e6 * size.transition_width(entry["slope"], r_ab),
+                                                       rel=1e-9), corner
+    widest = max(corners, key=lambda corner: report["corners"][corner]["transition_ua"])
+    assert report["transition"] == {"corner": widest, "width_ua": report["corners"][widest]["transition_ua"]}
+
+
+def test_transition_limit_stops_the_sizing(cell, corners, kit_module, built, monkeypatch):
+    # a limit of 0.01 uA, a thousandth of the 10 uA input range
+    monkeypatch.setattr(size, "TRANSITION", 0.001)
+    with pytest.raises(size.SizeError, match="at tt the lowest gain's 10-90 % transition is [0-9.]+ uA wide, "
+                                             "over 0.001 of the 10 uA input range"):
+        size.size(cell, {"tt": corners["tt"]}, kit_module, built)
 
 
 @pytest.mark.parametrize("width, passes", [(8.99, True), (9.01, False)])
