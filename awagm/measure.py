@@ -14,7 +14,7 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.special import expit
 
-from awagm import design, tables
+from awagm import design, spice, tables
 
 # ----------------------------------------------------------------------------
 # Bench output
@@ -116,38 +116,10 @@ class Measured:
 
 def read_columns(path, names):
     """Rows of a wrdata file whose header holds exactly the names given."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"no file {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: not readable: {error}") from None
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    # header
-    if lines[0].split() != list(names):
-        raise MeasureError(f"{path}:1: header {lines[0].strip()!r}, expected {' '.join(names)!r}")
-
-    # rows
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: a value that is not finite in {line.strip()!r}")
-        rows.append(values)
-    if not rows:
-        raise MeasureError(f"{path} holds a header and no row")
-    return np.array(rows)
+        return spice.read_wrdata(path, names)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
 
 
 def check_rows(path, rows, expected):

@@ -5,7 +5,7 @@
 import copy
 import json
 import math
-import subprocess
+import shutil
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
@@ -13,11 +13,10 @@ from pathlib import Path
 
 from awagm import design
 from awagm import neuron as equations
-from awagm import noise, operating, tables
+from awagm import noise, operating, spice, tables
 
 OUTPUT  = "build/design/sigmoid_neuron.json"
 PROBE   = 1e-6        # A through the load resistor
-RESULT  = "awagm load resistance"
 
 SIZING_CORNER = "tt"
 PASSES        = 20                 # fixed-point passes of a bias estimate
@@ -58,7 +57,7 @@ def resistor_deck(resistor, settings, res, kit):
         ".control",
         "op",
         f"let resistance = v(top) / {PROBE:g}",
-        f'echo "{RESULT} $&resistance"',
+        "print resistance",
         ".endc",
         ".end",
         "",
@@ -71,24 +70,18 @@ def load_resistance(neuron, corners, kit, resistor=None):
 
     def run(name):
         res = {"high": "high", "low": "low"}.get(corners[name]["res"], "nom")
-        with tempfile.TemporaryDirectory() as folder:
-            deck = Path(folder) / "load.sp"
-            deck.write_text(resistor_deck(resistor, corners[name], res, kit))
 
-            # Read the kit in the mode that signoff gives it for sky130.
-            (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\n")
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                    stdin=subprocess.DEVNULL)
-        for line in result.stdout.splitlines():
-            if line.startswith(RESULT):
-                try:
-                    value = float(line.split()[-1])
-                except ValueError:
-                    break
-                if value > 0:
-                    return value
-        raise SizeError(f"no load resistance at {name}: ngspice exit {result.returncode}, "
-                        f"{result.stdout[-400:]}{result.stderr[-400:]}")
+        # Keep the folder of a failed run, so that the log its error names is there to read.
+        folder = Path(tempfile.mkdtemp(prefix=f"awagm_load_{name}_"))
+        try:
+            value = spice.run(folder / "load.sp", resistor_deck(resistor, corners[name], res, kit)).printed(
+                ["resistance"])["resistance"]
+        except spice.SpiceError as error:
+            raise SizeError(f"no load resistance at {name}: {error}") from None
+        if value <= 0:
+            raise SizeError(f"no load resistance at {name}: {value:g} ohm in {folder / 'load.log'}")
+        shutil.rmtree(folder)
+        return value
 
     with ThreadPoolExecutor(max_workers=tables.workers()) as pool:
         return dict(zip(corners, pool.map(run, corners)))

@@ -5,9 +5,7 @@
 import json
 import math
 import os
-import re
 import shutil
-import subprocess
 import threading
 import time
 import tomllib
@@ -18,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from awagm import kit as kits
+from awagm import spice
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -30,6 +29,7 @@ VDS        = np.round(np.arange(0, 19) * 0.100, 3)
 VSB        = np.round(np.arange(0, 19) * 0.100, 3)
 TRIODE_VDS = np.round(np.arange(-30, 31) * 0.010, 3)
 NOISE_VDS  = np.array([0.0, 0.1, 0.2, 0.3, 0.9, 1.8])
+ROUNDING   = 1e-9                      # V, how far past an axis's end a point may lie
 TABLES     = "build/tables"
 LIMITS     = "signoff/sigmoid_neuron.limits.toml"
 BOLTZMANN  = 1.380649e-23
@@ -216,60 +216,6 @@ def deck(flavour, corner, settings, kit):
 
 
 # ----------------------------------------------------------------------------
-# Raw files
-# ----------------------------------------------------------------------------
-
-
-def read_raw(path):
-    """Plots of an ngspice binary raw file, each a dict of name to array."""
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise TablesError(f"no raw file {path}") from None
-    plots = []
-    position = 0
-    while position < len(data):
-        marker = data.find(b"Binary:\n", position)
-        if marker < 0:
-            raise TablesError(f"{path}: no binary section after byte {position}")
-        header = data[position:marker].decode("ascii", "replace").splitlines()
-        fields = {}
-        variables = []
-        in_variables = False
-        for line in header:
-            if in_variables and line.startswith("\t"):
-                parts = line.split("\t")
-                if len(parts) < 4:
-                    raise TablesError(f"{path}: unparsed variable line {line!r}")
-                variables.append(parts[2])
-                continue
-            in_variables = False
-            key, _, value = line.partition(":")
-            if key == "Variables":
-                in_variables = True
-            else:
-                fields[key.strip()] = value.strip()
-        try:
-            count = int(fields["No. Variables"])
-            points = int(fields["No. Points"])
-        except (KeyError, ValueError):
-            raise TablesError(f"{path}: header without variable or point count") from None
-        if fields.get("Flags") != "real" or len(variables) != count:
-            raise TablesError(f"{path}: expected {count} real variables, read {len(variables)}")
-        start = marker + len(b"Binary:\n")
-        end = start + 8 * count * points
-        if end > len(data):
-            raise TablesError(f"{path}: truncated after byte {len(data)}")
-        values = np.frombuffer(data[start:end], dtype="<f8").reshape(points, count)
-        plots.append({name: values[:, column] for column, name in enumerate(variables)})
-        position = end
-    if not plots:
-        raise TablesError(f"{path} holds no plot")
-    return plots
-
-
-# ----------------------------------------------------------------------------
 # Assembly
 # ----------------------------------------------------------------------------
 
@@ -441,6 +387,9 @@ def assemble(flavour, corner, settings, raw, kit, source):
 # ----------------------------------------------------------------------------
 
 
+RAW = ("main", "triode", "noise")
+
+
 def table_path(flavour, corner, root=TABLES):
     return Path(root) / flavour / f"{corner}.npz"
 
@@ -461,25 +410,18 @@ def build_one(flavour, corner, settings, kit, root, processes):
 
     text, _ = deck(flavour, corner, settings, kit)
     deck_path = work / f"{flavour}_{corner}.sp"
-    log_path = work / f"{flavour}_{corner}.log"
-    deck_path.write_text(text)
-    source = f"deck {flavour} {corner} (log {log_path})"
-
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=work, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        processes.add(process)
-        status = process.wait()
-        processes.discard(process)
-    log_text = log_path.read_text(errors="replace")
-    if status != 0 or "awagm tables deck done" not in log_text:
-        raise TablesError(f"{source} failed with exit status {status}")
-
     try:
-        raw = {name: read_raw(work / f"{name}.raw") for name in ("main", "triode", "noise")}
-    except TablesError as error:
+        result = spice.run(deck_path, text, outputs=[f"{name}.raw" for name in RAW], processes=processes)
+    except spice.SpiceError as error:
+        raise TablesError(f"deck {flavour} {corner}: {error}") from None
+    source = f"deck {flavour} {corner} (log {result.log})"
+    if "awagm tables deck done" not in result.text:
+        raise TablesError(f"{source} stopped before its end")
+    try:
+        raw = {name: spice.read_raw(work / f"{name}.raw") for name in RAW}
+    except spice.SpiceError as error:
         raise TablesError(f"{source}: {error}") from None
-    raw["log"] = log_text
+    raw["log"] = result.text
     table = assemble(flavour, corner, settings, raw, kit, source)
 
     # write whole or not at all
@@ -490,7 +432,7 @@ def build_one(flavour, corner, settings, kit, root, processes):
         os.replace(partial, target)
     finally:
         partial.unlink(missing_ok=True)
-    for name in ("main", "triode", "noise"):
+    for name in RAW:
         (work / f"{name}.raw").unlink()
     return target
 
@@ -595,7 +537,7 @@ class Table:
         where = f"{self.flavour} at {self.corner}: {quantity} at vgs={vgs:g} vds={vds:g} vsb={vsb:g}"
         for value, axis, label in ((vgs, self.data["vgs"], "vgs"), (vds, drain_axis, "vds"),
                                    (vsb, self.data["vsb"], "vsb")):
-            if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            if not axis[0] - ROUNDING <= value <= axis[-1] + ROUNDING:
                 raise OutsideGrid(f"{where} is outside the table ({label} from {axis[0]:g} to {axis[-1]:g})")
 
         # Blend VDS linearly, because the current grows from zero in proportion

@@ -49,7 +49,7 @@ VOUT2 = −4040 V, when the bias device and tails were 0.84/4 µm at sf.
 The gain settings come from the sizing. The lowest gain has VN = 1.8 V and
 VP = 0, the nominal setting VN = 1.70 V and VP = 0.10 V. A ladder of 16
 settings, which ``awagm size`` writes from the corners' thresholds, then
-moves VN down and VP up to VN = 1.405 V and VP = 0.416 V (Pair and R_AB
+moves VN down and VP up to VN = 1.405 V and VP = 0.417 V (Pair and R_AB
 study, section 4.4).
 Each bench runs all 18 settings in one ngspice process and writes one file a
 setting into its run folder.

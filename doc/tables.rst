@@ -16,8 +16,13 @@ reads the tables through ``awagm.tables.lookup`` and the inverse look-ups
 One deck covers one flavour at one corner and runs in its own folder under
 ``build/tables/work/``. Each deck holds 114 fingers, one for each length and
 body voltage, on a common gate and drain, so that one dc sweep measures all
-of them. The decks run as one ngspice process a worker with
-``set num_threads=1``, and the worker count is the number of usable cores.
+of them. The decks run through ``awagm.spice`` as one ngspice process a
+worker, in batch mode on one thread, and the worker count is the number of
+usable cores. The runner writes the start-up file ``.spiceinit`` beside each
+deck with the lines that ``signoff`` writes for sky130, so that the models
+are read in ngspice's HSPICE compatibility mode as sign-off reads them. The
+log of each deck stays in its folder, and a deck that exits with an error,
+prints an error line or leaves a raw file unwritten stops the build.
 Models come from ``libs.tech/combined/sky130.lib.spice``. The table of a
 flavour at a corner is written to ``build/tables/FLAVOUR/CORNER.npz``,
 whole or not at all.

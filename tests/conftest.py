@@ -2,7 +2,6 @@
 # conftest.py    shared fixtures of the unit tests
 # ----------------------------------------------------------------------------
 
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -23,18 +22,8 @@ def require_tables(flavours, corners):
 
 def printed_values(folder, deck, lines, names):
     """Run one ngspice deck and read the named values that it prints; a missing one fails."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck).write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.strip() in names:
-            values[name.strip()] = float(value)
-    assert result.returncode == 0 and sorted(values) == sorted(names), \
-        f"direct ngspice run failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    return values
+    from awagm import spice
+    return spice.run(Path(folder) / deck, "\n".join(lines)).printed(names)
 
 
 def edited_case(name, tmp_path, old, new):

@@ -4,6 +4,7 @@
 
 import copy
 import json
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -61,10 +62,14 @@ def test_load_resistance_against_the_kit_formula(cell, corners, kit_module, corn
     assert measured == pytest.approx(body + heads, rel=0.005)
 
 
-def test_load_resistance_without_ngspice_output_fails(cell, corners, kit_module, monkeypatch):
+def test_load_resistance_without_ngspice_output_fails(cell, corners, kit_module, monkeypatch, tmp_path):
     monkeypatch.setattr(size, "resistor_deck", lambda *arguments: "* no resistor\nxload top 0 0 nokit\n.end\n")
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     with pytest.raises(size.SizeError, match="no load resistance at tt"):
         size.load_resistance(cell, {"tt": corners["tt"]}, kit_module)
+
+    # failed run's log kept
+    assert [path.name for path in tmp_path.glob("awagm_load_tt_*/*.log")] == ["load.log"]
 
 
 # ----------------------------------------------------------------------------

@@ -3,15 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
-import subprocess
 
 import pytest
 
-from awagm import netlist
+from awagm import netlist, spice
 
 OUTPUT = "4u * (1 + slope * (v(VIN) - v(VREF))) * (1 - droop * v(VOUT)) / (1 + exp(-(v(VIN) - v(VREF) - offset) / 0.035))"
 SLOPE  = 0.0865      # per V, a 3.4 % tail rise over the 0.4 V sweep
+
+# figures that the bench prints
+FIGURES = ("offset_mv", "midpoint_shift_mv", "tail_v_min", "tail_drop_pct", "iout_max_ua",
+           "ratio_bottom", "ratio_top", "droop_pct")
 
 
 def run(good_stage, cases, tmp_path, standin=None, **parameters):
@@ -21,15 +23,8 @@ def run(good_stage, cases, tmp_path, standin=None, **parameters):
     settings = "\n".join(f".param {name} = {value}" for name, value in parameters.items())
     deck = text.replace("* supplies and references",
                         f".param vdd = 1.8\n{body}\n{settings}\n\n* supplies and references", 1)
-    path = tmp_path / "bench.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, result
+    result = spice.run(tmp_path / "bench.sp", deck)
+    return result.printed(FIGURES), result
 
 
 def logistic(x, offset=0.0):
@@ -54,15 +49,15 @@ def half_point(current, low=-0.2, high=0.2):
 def test_offset_has_its_sign_and_size(good_stage, cases, tmp_path, offset_mv):
     figures, result = run(good_stage, cases, tmp_path, offset=offset_mv / 1000)
     # the ends of the sweep lie 5.7 slopes out, which leaves 0.04 mV of error
-    assert figures["offset_mv"] == pytest.approx(offset_mv, abs=0.1), result.stdout
-    assert figures["midpoint_shift_mv"] == pytest.approx(offset_mv, abs=0.1), result.stdout
+    assert figures["offset_mv"] == pytest.approx(offset_mv, abs=0.1), result.text
+    assert figures["midpoint_shift_mv"] == pytest.approx(offset_mv, abs=0.1), result.text
 
 
 @pytest.mark.parametrize("slope", [SLOPE, -SLOPE])
 def test_rising_or_falling_tail_leaves_the_offset(good_stage, cases, tmp_path, slope):
     figures, result = run(good_stage, cases, tmp_path, slope=slope)
     assert figures["tail_drop_pct"] == pytest.approx(3.40, abs=0.01)
-    assert figures["offset_mv"] == pytest.approx(0.0, abs=0.02), result.stdout
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=0.02), result.text
 
     # the output current alone has its half point moved by the tail, 1.2 mV either way
     shift = half_point(lambda x: (1 + slope * x) * logistic(x)) * 1000
@@ -73,7 +68,7 @@ def test_rising_or_falling_tail_leaves_the_offset(good_stage, cases, tmp_path, s
 @pytest.mark.parametrize("offset_mv", [3.0, -3.0])
 def test_offset_on_a_rising_tail(good_stage, cases, tmp_path, offset_mv):
     figures, result = run(good_stage, cases, tmp_path, offset=offset_mv / 1000, slope=SLOPE)
-    assert figures["offset_mv"] == pytest.approx(offset_mv, abs=0.1), result.stdout
+    assert figures["offset_mv"] == pytest.approx(offset_mv, abs=0.1), result.text
 
 
 def test_full_output_and_tail_figures(good_stage, cases, tmp_path):
@@ -91,9 +86,8 @@ def test_full_output_and_tail_figures(good_stage, cases, tmp_path):
 
 def test_stage_that_never_switches_gives_no_offset(good_stage, cases, tmp_path):
     stuck = (cases / "stage_standin.spice").read_text().replace(f"i = {OUTPUT}", "i = 0")
-    figures, result = run(good_stage, cases, tmp_path, standin=stuck)
-    assert "offset_mv" not in figures
-    assert "failed" in result.stdout + result.stderr
+    with pytest.raises(spice.SpiceError, match=r"bench\.sp .* printed an error: Error: measure +vin_offset"):
+        run(good_stage, cases, tmp_path, standin=stuck)
 
 
 @pytest.mark.parametrize("slope", [0.1, -0.1])
@@ -131,7 +125,7 @@ def test_output_droop_in_either_sense(good_stage, cases, tmp_path, droop):
     # VOUT from 0 V to the case's top of 1.36 V at VIN = VREF + 0.2 V
     assert figures["ratio_bottom"] == pytest.approx(logistic(0.2), rel=1e-4)
     assert figures["ratio_top"] == pytest.approx((1 - droop * 1.36) * logistic(0.2), rel=1e-4)
-    assert figures["droop_pct"] == pytest.approx(droop * 136, rel=1e-3), result.stdout
+    assert figures["droop_pct"] == pytest.approx(droop * 136, rel=1e-3), result.text
 
 
 def test_output_ratio_divides_out_the_tail(good_stage, cases, tmp_path):

@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from awagm import cli, tables
+from awagm import cli, spice, tables
 from awagm import kit as kits
 
 BUILT = Path(__file__).parent.parent / "build" / "tables"
@@ -36,21 +35,8 @@ def corners():
 # ----------------------------------------------------------------------------
 
 
-def run_ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "direct.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    values = {}
-    for line in result.stdout.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2:
-            try:
-                values[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                pass
-    assert result.returncode == 0 and values, f"direct ngspice run failed:\n{result.stdout[-2000:]}"
-    return values
+def run_ngspice(folder, text, names):
+    return spice.run(folder / "direct.sp", text).printed(names)
 
 
 def direct(folder, kit, flavour, settings, vgs, vds, vsb, length):
@@ -83,7 +69,8 @@ def direct(folder, kit, flavour, settings, vgs, vds, vsb, length):
         ".end",
         "",
     ])
-    values = run_ngspice(folder, text)
+    names = ["id", "vth"] + [f"{name}_{end}" for name in ("gm", "gds", "gmb") for end in ("high", "low")]
+    values = run_ngspice(folder, text, names)
 
     # ngspice's i(vd) is the current out of the drain
     result = {"id": -values["id"], "vth": values["vth"]}
@@ -129,7 +116,6 @@ def direct_small_signal(folder, kit, flavour, settings, vgs, vds, vsb, length, f
         f"let cdd = -imag(i(vd)) / {omega!r}",
         "print cgd cdd",
         "noise v(out) vg2 lin 1 1 1 1",
-        "setplot noise1",
         f"let flicker = onoise.m.x2.m{model}.1overf ^ 2",
         f"let thermal = onoise.m.x2.m{model} ^ 2 - flicker",
         "print thermal flicker",
@@ -137,8 +123,7 @@ def direct_small_signal(folder, kit, flavour, settings, vgs, vds, vsb, length, f
         ".end",
         "",
     ])
-    values = run_ngspice(folder, text)
-    return {name: values[name] for name in ("cgg", "cgs", "cgd", "cdd", "thermal", "flicker")}
+    return run_ngspice(folder, text, ["cgg", "cgs", "cgd", "cdd", "thermal", "flicker"])
 
 
 # ----------------------------------------------------------------------------
@@ -160,7 +145,7 @@ def test_lookup_matches_direct_operating_point(built, corners, kit, tmp_path, fl
     measured = direct(tmp_path, kit, flavour, corners["tt"], **point)
     for quantity in ("id", "gm", "gds", "gmb", "vth"):
         value = tables.lookup(flavour, "tt", quantity, tables=built, **point)
-        assert value == pytest.approx(measured[quantity], rel=0.01), quantity
+        assert value == pytest.approx(measured[quantity], rel=0.01, abs=0), quantity
 
 
 @pytest.mark.parametrize("flavour", sorted(POINTS))
@@ -176,10 +161,10 @@ def test_small_signal_matches_second_simulation(built, corners, kit, tmp_path, f
     measured = direct_small_signal(tmp_path, kit, flavour, corners["tt"], **point)
     for quantity in ("cgg", "cgs", "cgd", "cdd"):
         value = tables.lookup(flavour, "tt", quantity, tables=built, **point)
-        assert value == pytest.approx(measured[quantity], rel=0.02), quantity
+        assert value == pytest.approx(measured[quantity], rel=0.02, abs=0), quantity
     for quantity in ("thermal", "flicker"):
         value = tables.lookup(flavour, "tt", quantity, tables=built, **point)
-        assert value == pytest.approx(measured[quantity], rel=0.02), quantity
+        assert value == pytest.approx(measured[quantity], rel=0.02, abs=0), quantity
 
 
 # R_AB sits at negative VDS on one side of the transition and its PMOS far
@@ -197,7 +182,45 @@ def test_triode_grid_matches_direct_run(built, corners, kit, tmp_path, flavour, 
     measured = direct(tmp_path, kit, flavour, corners["tt"], **point)
     for quantity in ("id", "gds", "gm"):
         value = tables.lookup(flavour, "tt", quantity, tables=built, **point)
-        assert value == pytest.approx(measured[quantity], rel=0.01), quantity
+        assert value == pytest.approx(measured[quantity], rel=0.01, abs=0), quantity
+
+
+# Off-grid on one axis at a time, a quarter or three quarters of a step from
+# the lower neighbour, where weights that are swapped give another value.
+QUARTER_POINTS = [
+    ("id",  "vgs", dict(vgs=0.5, vds=0.9, vsb=0.3)),
+    ("cgg", "vgs", dict(vgs=0.5, vds=0.9, vsb=0.3)),
+    ("id",  "vds", dict(vgs=0.5, vds=0.9, vsb=0.3)),
+    ("id",  "vsb", dict(vgs=0.5, vds=0.9, vsb=0.3)),
+    ("cgg", "vsb", dict(vgs=0.5, vds=0.9, vsb=0.3)),
+    ("id",  "vds", dict(vgs=0.9, vds=0.1, vsb=0.8)),
+    ("gds", "vds", dict(vgs=0.9, vds=-0.1, vsb=0.8)),
+]
+
+
+def blend_by_hand(table, quantity, axis, bias, fraction):
+    """The stored neighbours of a bias on one axis, weighted by hand."""
+    name, drain_axis = table.grid(quantity, bias["vds"])
+    axes = {"vsb": table.data["vsb"], "vgs": table.data["vgs"], "vds": drain_axis}
+    index = {key: int(np.argmin(np.abs(axes[key] - bias[key]))) for key in axes}
+    values = table.data[name][table.nearest_length(1.0)]
+    low = values[index["vsb"], index["vgs"], index["vds"]]
+    index[axis] += 1
+    high = values[index["vsb"], index["vgs"], index["vds"]]
+    step = axes[axis][index[axis]] - axes[axis][index[axis] - 1]
+    if quantity in tables.LOGARITHMIC and axis != "vds":
+        return math.exp((1 - fraction) * math.log(low) + fraction * math.log(high)), step
+    return (1 - fraction) * low + fraction * high, step
+
+
+@pytest.mark.parametrize("fraction", [0.25, 0.75])
+@pytest.mark.parametrize("quantity, axis, bias", QUARTER_POINTS)
+def test_quarter_step_follows_the_blend_by_hand(built, quantity, axis, bias, fraction):
+    table = tables.load("nfet_01v8", "tt", built)
+    expected, step = blend_by_hand(table, quantity, axis, bias, fraction)
+    point = {**bias, axis: bias[axis] + fraction * step}
+    value = tables.lookup("nfet_01v8", "tt", quantity, length=1.0, tables=built, **point)
+    assert value == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -268,6 +291,19 @@ def test_points_on_the_grid_edge_pass(built, bias):
     assert math.isfinite(tables.lookup("nfet_01v8", "tt", "id", length=1.0, tables=built, **bias))
 
 
+# Half of what the grid check lets through as rounding, which puts the point
+# past the last stored interval.
+@pytest.mark.parametrize("axis", ["vgs", "vds", "vsb"])
+def test_point_a_rounding_step_above_the_top_gives_the_top(built, axis):
+    table = tables.load("nfet_01v8", "tt", built)
+    bias = dict(vgs=0.9, vds=0.9, vsb=0.9)
+    bias[axis] = 1.8 + tables.ROUNDING / 2
+    on_grid = {key: list(table.data[key]).index(min(value, 1.8)) for key, value in bias.items()}
+    stored = table.data["id"][table.nearest_length(1.0), on_grid["vsb"], on_grid["vgs"], on_grid["vds"]]
+    value = tables.lookup("nfet_01v8", "tt", "id", length=1.0, tables=built, **bias)
+    assert value == pytest.approx(stored, rel=1e-12, abs=0)
+
+
 def test_capacitance_at_negative_drain_voltage_is_outside(built):
     with pytest.raises(tables.OutsideGrid, match="vds=-0.1"):
         tables.lookup("nfet_01v8", "tt", "cgg", vgs=0.9, vds=-0.1, length=1.0, tables=built)
@@ -310,7 +346,7 @@ def test_width_for_a_current(built):
     bias = dict(vgs=0.6, vds=0.9, vsb=0.0, length=2.0)
     width = tables.width_for("pfet_01v8_lvt", "ss_cold", 1e-6, tables=built, **bias)
     density = tables.lookup("pfet_01v8_lvt", "ss_cold", "id", tables=built, **bias)
-    assert width * density == pytest.approx(1e-6, rel=1e-9)
+    assert width * density == pytest.approx(1e-6, rel=1e-9, abs=0)
     assert width > 0
 
 
@@ -381,7 +417,7 @@ def test_limits_file_without_corners_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Failed decks and raw files
+# Failed decks
 # ----------------------------------------------------------------------------
 
 
@@ -404,27 +440,6 @@ def test_failed_deck_stops_the_build_and_leaves_no_table(tmp_path, corners):
     assert "deck nfet_01v8 tt" in message
     assert str(out / "work" / "nfet_01v8_tt" / "nfet_01v8_tt.log") in message
     assert not list(out.rglob("*.npz"))
-
-
-def test_garbled_raw_file_fails(tmp_path):
-    path = tmp_path / "main.raw"
-    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nFlags: real\nVariables:\n\t0\tv(g)\tvoltage\n"
-                     b"Binary:\n" + b"\0" * 7)
-    with pytest.raises(tables.TablesError):
-        tables.read_raw(path)
-
-
-def test_truncated_raw_file_fails(tmp_path):
-    path = tmp_path / "main.raw"
-    path.write_bytes(b"Title: x\nFlags: real\nNo. Variables: 1\nNo. Points: 3\nVariables:\n\t0\tv(g)\tvoltage\n"
-                     b"Binary:\n" + b"\0" * 16)
-    with pytest.raises(tables.TablesError, match="truncated"):
-        tables.read_raw(path)
-
-
-def test_missing_raw_file_fails(tmp_path):
-    with pytest.raises(tables.TablesError, match="no raw file"):
-        tables.read_raw(tmp_path / "main.raw")
 
 
 # ----------------------------------------------------------------------------
@@ -462,26 +477,26 @@ def synthetic_raw(kit):
 
 def test_assembly_follows_the_hand_calculation(kit):
     table = tables.assemble(FLAVOUR, "tt", SETTINGS, synthetic_raw(kit), kit, "synthetic")
-    assert table["id"][0, 0, 0, 0] == pytest.approx(2e-6)
+    assert table["id"][0, 0, 0, 0] == pytest.approx(2e-6, abs=0)
 
     # 70 ohm each side: gm / (1 + (gm + gmb) rs + gds (rs + rd))
     divisor = 1 + 2e-6 * 70 + 1e-6 * 140
-    assert table["gm"][2, 3, 4, 5] == pytest.approx(1e-6 / divisor)
+    assert table["gm"][2, 3, 4, 5] == pytest.approx(1e-6 / divisor, abs=0)
 
     # capacitances with overlap and junction, in the designer's sense
-    assert table["cgg"][0, 0, 0, 0] == pytest.approx(4e-6)
+    assert table["cgg"][0, 0, 0, 0] == pytest.approx(4e-6, abs=0)
     assert table["cgs"][0, 0, 0, 0] == pytest.approx(0.0, abs=1e-18)
-    assert table["cdd"][0, 0, 0, 0] == pytest.approx(3e-6)
+    assert table["cdd"][0, 0, 0, 0] == pytest.approx(3e-6, abs=0)
 
     # noise densities are squares, the white part what is left above flicker
-    assert table["flicker"][0, 0, 0, 0] == pytest.approx(16e-24)
-    assert table["thermal"][0, 0, 0, 0] == pytest.approx(9e-24)
+    assert table["flicker"][0, 0, 0, 0] == pytest.approx(16e-24, abs=0)
+    assert table["thermal"][0, 0, 0, 0] == pytest.approx(9e-24, abs=0)
 
     # below VDS = 0 the swapped device's derivatives turn round
     reverse = list(tables.TRIODE_VDS).index(-0.1)
     divisor = 1 + (-1e-6 - 1e-6) * 70 + 3e-6 * 140
-    assert table["triode_gds"][0, 0, 0, reverse] == pytest.approx(3e-6 / divisor)
-    assert table["triode_gm"][0, 0, 0, reverse] == pytest.approx(-1e-6 / divisor)
+    assert table["triode_gds"][0, 0, 0, reverse] == pytest.approx(3e-6 / divisor, abs=0)
+    assert table["triode_gm"][0, 0, 0, reverse] == pytest.approx(-1e-6 / divisor, abs=0)
 
 
 def test_assembly_without_a_vector_fails(kit):
@@ -540,4 +555,4 @@ def test_current_just_above_zero_drain_voltage(built, corners, kit, tmp_path):
     point = dict(vgs=0.9125, vds=0.005, vsb=0.8, length=4.0)
     measured = direct(tmp_path, kit, "nfet_01v8_lvt", corners["tt"], **point)
     value = tables.lookup("nfet_01v8_lvt", "tt", "id", tables=built, **point)
-    assert value == pytest.approx(measured["id"], rel=0.01)
+    assert value == pytest.approx(measured["id"], rel=0.01, abs=0)

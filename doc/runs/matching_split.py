@@ -5,14 +5,14 @@
 import json
 import math
 import re
-import subprocess
+import shutil
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from awagm import kit, measure
+from awagm import kit, measure, spice
 
 NETLIST = Path("build/netlist/sigmoid_neuron.spice")
 SIZING  = Path("build/design/sigmoid_neuron.json")
@@ -88,7 +88,10 @@ def deck(models, subcircuit, devices):
 
 
 def difference(path, step):
-    data = np.loadtxt(path, skiprows=1)
+    try:
+        data = spice.read_wrdata(path, ("i-sweep", "v(vout1)", "v(vout2)"))
+    except spice.SpiceError as error:
+        sys.exit(f"matching_split.py: {error}")
     current = data[:, 0] * 1e6
     first, second = measure.fit_sigmoid(current, data[:, 1]), measure.fit_sigmoid(current, data[:, 2])
     offset, gain = measure.stage_difference(first, second, step)
@@ -124,16 +127,16 @@ def main():
         sys.exit(f"matching_split.py: {NETLIST} has no {', '.join(missing)}")
     coefficients = kit_mismatch(Path(kits.models))
 
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-        (folder / "split.sp").write_text(deck(kits.models, shifted_netlist(NETLIST, set(devices)), devices))
-        result = subprocess.run(["ngspice", "-b", "split.sp"], cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-        if result.returncode != 0 or not (folder / "nominal.txt").is_file():
-            sys.exit(f"matching_split.py: ngspice failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-        nominal = difference(folder / "nominal.txt", step)
-        shifted = {name: difference(folder / f"{name}.txt", step) for name in devices}
+    # Keep the folder of a failed run, so that the log its error names is there to read.
+    folder = Path(tempfile.mkdtemp(prefix="matching_split_"))
+    outputs = ["nominal.txt"] + [f"{name}.txt" for name in devices]
+    try:
+        spice.run(folder / "split.sp", deck(kits.models, shifted_netlist(NETLIST, set(devices)), devices), outputs)
+    except spice.SpiceError as error:
+        sys.exit(f"matching_split.py: {error}")
+    nominal = difference(folder / "nominal.txt", step)
+    shifted = {name: difference(folder / f"{name}.txt", step) for name in devices}
+    shutil.rmtree(folder)
 
     # Each device's fingers draw apart, so its own sigma is the finger's over
     # the square root of the finger count, and devices add in power.
