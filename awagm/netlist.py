@@ -2,9 +2,48 @@
 # netlist.py    schematic netlists of the cells
 # ----------------------------------------------------------------------------
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from awagm import design, samples
+from awagm.layout import primitives
+
+
+# ----------------------------------------------------------------------------
+# Junctions
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Junction:
+    area:      float    # um^2
+    perimeter: float    # um
+
+
+def column_share(width, column, fingers):
+    """One finger's share of a contact column of the layout's diffusion strip."""
+
+    # Count the gate edge in the perimeter, because the kit's models take
+    # permod = 1 and subtract it themselves.
+    if column in (0, fingers):
+        return Junction(primitives.END_REGION * width, 2 * primitives.END_REGION + 2 * width)
+    return Junction(primitives.INNER_REGION / 2 * width, primitives.INNER_REGION + width)
+
+
+def junctions(width, finger, fingers):
+    """Drain and source junctions of one finger, counted from 1, as the mos primitive draws it."""
+
+    # Finger k lies between contact columns k - 1 and k, and the even columns
+    # are the source. An end column is its finger's alone, and an inner one is
+    # split in half between its two fingers.
+    left, right = finger - 1, finger
+    source, drain = (left, right) if left % 2 == 0 else (right, left)
+    return column_share(width, drain, fingers), column_share(width, source, fingers)
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
 
 
 def subcircuit(name, ports, devices, description, source, kit, resistors=()):
@@ -24,8 +63,11 @@ def subcircuit(name, ports, devices, description, source, kit, resistors=()):
         nets = f"{device.drain} {device.gate} {device.source} {device.body}"
         for finger in range(1, device.fingers + 1):
             instance = f"X{device.name}_{finger}"
+            drain_side, source_side = junctions(device.width, finger, device.fingers)
             lines.append(f"{instance:<14} {nets:<22} {kit.model(device.flavour):<28} "
-                         f"w={device.width:g} l={device.length:g}")
+                         f"w={device.width:g} l={device.length:g} "
+                         f"ad={drain_side.area:g} as={source_side.area:g} "
+                         f"pd={drain_side.perimeter:g} ps={source_side.perimeter:g}")
     for resistor in resistors:
         nets = f"{resistor.first} {resistor.second} {resistor.body}"
         lines.append(f"{'X' + resistor.name:<14} {nets:<22} {kit.resistor(resistor.kind):<28} "

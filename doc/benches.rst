@@ -12,7 +12,8 @@ writes both from the sizing, ``build/design/sigmoid_neuron.json``, into
 ``build/benches/``, and ``signoff`` runs ``awagm.measure`` after each run of
 a bench to print its figures. The script reads the gain settings from the
 same sizing. Committed copies sit in ``benches/``, held equal to the built
-ones by the rebuilt check.
+ones by the rebuilt check. Every finger of the schematic carries the drain
+and source junctions that the layout draws (section 6).
 
 The cell measured here is the whole neuron as ``awagm size`` sizes it (Pair
 and R_AB study, section 2). R_AB is one nfet_01v8_lvt finger of W/L 1.06/4
@@ -156,6 +157,9 @@ Limit        at most 4  at most 8   at       −1 to 1      at most   at       a
                                                                     40
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 
+These figures were made before the schematic carried junction areas, and
+section 6 gives the change at ff_hot.
+
 Every row holds at every corner. The highest setting is ladder step 13 at
 tt, 8 at ss_cold, 16 at ff_hot, 11 at sf and 15 at fs. The least margins are
 those of the derivative error at ss_cold, 0.21 %, and of the SNR at ff_hot,
@@ -170,7 +174,97 @@ give 40.5 dB on average and 31.8 dB at the least. The mean − 3σ of all 40 is
 −60.4 dB. The difference between the two stages, in offset and in gain,
 causes these misses, and the matching study takes them up.
 
-6. Run time
+6. Junctions of the schematic
+=============================
+
+Every finger of the schematic netlist carries the drain and source areas
+and perimeters, AD, AS, PD and PS, of the diffusion that the layout's MOS
+primitive draws beside its gate. The primitive draws a device as one strip
+of diffusion with a contact column before, between and after its gates.
+The columns are source and drain in turn, with a source at the left end.
+An end column reaches 0.285 µm past its gate, and an inner column is
+0.28 µm wide between two gates. A finger takes an end column whole and half
+of an inner one. Its perimeters count the gate edge, since the kit's models
+take permod = 1 and subtract that edge themselves. ``awagm netlist`` takes
+both lengths from the primitive and writes areas in µm² and perimeters in
+µm, which the kit's scale of 1 µm turns into m² and m. The neuron, which
+has no layout yet, gets the same figures for its devices.
+
+The stage's fingers are listed in the table below, with the figures that
+both the schematic and Magic's extraction of the layout give them.
+
+==================  ========  ========  ========  =======  =======  =====
+Fingers             W/L (µm)  AD (µm²)  AS (µm²)  PD (µm)  PS (µm)  Count
+==================  ========  ========  ========  =======  =======  =====
+bias                0.84/4    0.2394    0.2394    2.25     2.25     1
+tail at an end      0.84/4    0.1176    0.2394    1.12     2.25     2
+tail inside         0.84/4    0.1176    0.1176    1.12     1.12     2
+pair at an end      5/1       0.7       1.425     5.28     10.57    4
+pair inside         5/1       0.7       0.7       5.28     5.28     28
+loads and mirror    1.73/2    0.2422    0.49305   2.01     4.03     6
+==================  ========  ========  ========  =======  =======  =====
+
+The extraction gives these figures to all 43 fingers. Magic names drain
+and source in its own order, and at each finger with an end column it puts
+that column on the source net, as the schematic does. The run was ``bash
+doc/runs/junction_bandwidth.sh`` with the commit that adds junction areas
+to the netlist writer as its argument. It flattens ``build/gds/sigmoid_stage.gds`` with
+KLayout, reads it into Magic 8.3.629 with the kit's magicrc, and writes it
+with ext2spice in ngspice format with scale off. A unit test of the netlist
+writer extracts the stage of the test cases the same way and compares
+every finger.
+
+The noise bench at ff_hot before and after the junctions is compared in
+the table below. The same script ran ``signoff sim
+signoff/sigmoid_neuron.toml noise --corner ff_hot --schematic --samples 0``
+in a copy of commit 7e3606b for the first column and of the commit that
+adds junction areas to the netlist writer for the second.
+
+=======================  ========  ========
+Figure                   Before    After
+=======================  ========  ========
+bandwidth_mhz            2.8523    2.8450
+bandwidth_mhz_lowest     12.243    12.020
+bandwidth_mhz_nominal    10.099    9.9709
+bandwidth_mhz_highest    2.8523    2.8450
+snr_db                   40.415    40.415
+snr_db_lowest            40.425    40.425
+snr_db_nominal           40.42     40.42
+snr_db_highest           40.415    40.415
+=======================  ========  ========
+
+The junctions lower the bandwidth by 1.8 % at the lowest setting and by
+0.3 % at the highest, where the bandwidth row is judged. The SNR does not
+move in the printed digits.
+
+The script also ran the dc bench at ff_hot and ss_cold, with ``--corner
+ff_hot,ss_cold`` in the same command. Its figures kept every printed digit
+but those in the table below.
+
+=======  =============================  ========  ========
+Corner   Figure                         Before    After
+=======  =============================  ========  ========
+ff_hot   derivative_error_pct           6.8287    6.8293
+ff_hot   derivative_error_pct_lowest    6.8287    6.8293
+ff_hot   derivative_error_pct_nominal   6.4178    6.4183
+ff_hot   derivative_error_pct_highest   6.252     6.2525
+ff_hot   sigmoid_error_pct_lowest       0.042415  0.042414
+ff_hot   stage_gain_pct                 −0.07905  −0.078963
+ss_cold  sigmoid_error_pct              2.2876    2.2875
+ss_cold  sigmoid_error_pct_highest      2.2876    2.2875
+ss_cold  supply_ua                      16.808    16.862
+=======  =============================  ========  ========
+
+At ff_hot no output moves by more than 7.3 µV at any sweep point. The added
+junction leakage at 85 °C is the likely cause, which no run separated. At
+ss_cold the outputs move by 12 µV at most up to the highest setting, ladder
+step 8. Above it they move more with each step, up to 3.7 mV at step 16 and
+IIN = +5 µA, the point whose supply current sets supply_ua. At such points
+node IIN rises above the well of R_AB's PMOS fingers (Design review of the
+plan, section 6), so the likely cause is their drain junction, which had no
+area before and now conducts. No run separated that current either.
+
+7. Run time
 ===========
 
 The kit's models run in ngspice's HSPICE compatibility mode, which

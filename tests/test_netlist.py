@@ -2,7 +2,18 @@
 # test_netlist.py    schematic netlist writer
 # ----------------------------------------------------------------------------
 
+import shutil
+import subprocess
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
 from awagm import design, netlist, samples
+from awagm.layout import primitives as p
+from awagm.layout import stage as stage_layout
+
+JUNCTION_KEYS = ("ad", "as", "pd", "ps")
 
 
 def device_lines(text):
@@ -10,7 +21,16 @@ def device_lines(text):
 
 
 def instances(text, device):
-    return [words for words in device_lines(text) if words[0].startswith(f"X{device}_")]
+    return [words for words in device_lines(text) if words[0].rsplit("_", 1)[0] == f"X{device}"]
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def junctions(words):
+    values = parameters(words)
+    return {key: float(values[key]) for key in JUNCTION_KEYS}
 
 
 def test_subcircuit_and_ports(kit, good_stage):
@@ -28,12 +48,12 @@ def test_one_instance_a_finger(kit, good_stage):
     tail = instances(text, "tail")
     assert [words[0] for words in tail] == ["Xtail_1", "Xtail_2", "Xtail_3"]
     for words in tail:
-        assert words[1:] == ["TAIL", "IBIAS", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "w=1", "l=2"]
+        assert words[1:8] == ["TAIL", "IBIAS", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "w=1", "l=2"]
 
     # input pair device on VIN, four fingers of 2 um
     pair = instances(text, "input")
     assert len(pair) == 4
-    assert pair[0][1:] == ["X1", "VIN", "TAIL", "VSS", "sky130_fd_pr__nfet_01v8_lvt", "w=2", "l=1"]
+    assert pair[0][1:8] == ["X1", "VIN", "TAIL", "VSS", "sky130_fd_pr__nfet_01v8_lvt", "w=2", "l=1"]
 
     # output mirror gate on the input branch
     assert instances(text, "mirror")[0][1:5] == ["VOUT", "X1", "VDD", "VDD"]
@@ -64,4 +84,105 @@ def test_samples_cover_every_flavour_with_their_own_nets(kit):
     p2 = instances(text, "p2")
     assert [words[0] for words in p2] == ["Xp2_1", "Xp2_2", "Xp2_3", "Xp2_4"]
     for words in p2:
-        assert words[1:] == ["P2_D", "P2_G", "P2_S", "VDD", "sky130_fd_pr__pfet_01v8", "w=2", "l=1"]
+        assert words[1:8] == ["P2_D", "P2_G", "P2_S", "VDD", "sky130_fd_pr__pfet_01v8", "w=2", "l=1"]
+
+
+# ----------------------------------------------------------------------------
+# Junctions
+# ----------------------------------------------------------------------------
+
+# Hand figures of a 1 um finger. An end column of the drawn diffusion reaches
+# 0.055 + 0.17 + 0.06 = 0.285 um past its gate, and an inner column is
+# 0.055 + 0.17 + 0.055 = 0.28 um between two gates, half to each.
+END   = {"area": 0.285, "perimeter": 2 * 0.285 + 2 * 1.0}
+INNER = {"area": 0.14,  "perimeter": 0.28 + 1.0}
+
+
+def hand(drain, source):
+    return {"ad": drain["area"], "as": source["area"], "pd": drain["perimeter"], "ps": source["perimeter"]}
+
+
+def test_every_finger_carries_its_junctions(kit, good_stage):
+    for words in device_lines(netlist.stage_netlist(good_stage, "case", kit)):
+        assert set(JUNCTION_KEYS) <= set(parameters(words)), words[0]
+        assert all(value > 0 for value in junctions(words).values()), words[0]
+
+
+def test_nmos_fingers_take_the_drawn_columns(kit, good_stage):
+    # tail of three 1 um fingers, the columns source, drain, source, drain
+    tail = instances(netlist.stage_netlist(good_stage, "case", kit), "tail")
+    expected = [hand(INNER, END), hand(INNER, INNER), hand(END, INNER)]
+    for words, figures in zip(tail, expected, strict=True):
+        assert junctions(words) == pytest.approx(figures), words[0]
+
+
+def test_pmos_of_two_fingers_gives_both_lines_the_same(kit, good_stage):
+    # load of two 1 um fingers, a shared drain between two source ends
+    load = instances(netlist.stage_netlist(good_stage, "case", kit), "load")
+    assert len(load) == 2
+    for words in load:
+        assert junctions(words) == pytest.approx(hand(INNER, END)), words[0]
+
+
+def test_single_finger_has_two_ends(kit, good_stage):
+    bias = instances(netlist.stage_netlist(good_stage, "case", kit), "bias")
+    assert junctions(bias[0]) == pytest.approx(hand(END, END))
+
+
+@pytest.mark.parametrize("width, length, fingers", [(1.0, 2.0, 1), (0.84, 4.0, 4), (5.0, 1.0, 16)])
+def test_fingers_share_out_the_drawn_diffusion(width, length, fingers):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    device = p.mos(p.Drawing(layout, layout.create_cell("device")), "m", "nfet_01v8", width, length, fingers,
+                   pmos=False, lvt=False)
+    shares = [netlist.junctions(width, finger, fingers) for finger in range(1, fingers + 1)]
+
+    # area off the gates, and perimeter with every gate edge once on each side
+    outside = device.diffusion.width - fingers * device.length
+    assert sum(drain.area + source.area for drain, source in shares) == pytest.approx(outside * width)
+    assert sum(drain.perimeter + source.perimeter for drain, source in shares) == \
+        pytest.approx(2 * outside + 2 * (fingers + 1) * width)
+
+
+# ----------------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------------
+
+EXTRACT = """gds read sigmoid_stage.gds
+load sigmoid_stage
+extract all
+ext2spice format ngspice
+ext2spice scale off
+ext2spice cthresh infinite
+ext2spice -o extracted.spice
+quit -noprompt
+"""
+
+
+def finger_signature(words):
+    """Model, size and the pair of junctions, whichever side the extractor calls the drain."""
+    values = parameters(words)
+    model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+    sides = frozenset({(round(float(values["ad"]), 4), round(float(values["pd"]), 4)),
+                       (round(float(values["as"]), 4), round(float(values["ps"]), 4))})
+    return model, float(values["w"]), float(values["l"]), sides
+
+
+def test_junctions_equal_magic_extraction(kit, good_stage, tmp_path):
+    assert shutil.which("magic"), "magic is not on the path"
+    layout, record = stage_layout.build(good_stage, kit)
+
+    # Flatten before Magic reads the layout, because it reads a PMOS subcell
+    # without the n-well of the cell above as no device at all.
+    layout.top_cell().flatten(-1, True)
+    layout.write(str(tmp_path / "sigmoid_stage.gds"))
+    shutil.copy(kit.magic_rc, tmp_path / "magicrc")
+    (tmp_path / "extract.tcl").write_text(EXTRACT)
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", "magicrc", "extract.tcl"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    extracted = device_lines((tmp_path / "extracted.spice").read_text())
+    schematic = device_lines(netlist.stage_netlist(good_stage, "case", kit))
+
+    assert len(extracted) == len(schematic)
+    assert Counter(map(finger_signature, extracted)) == Counter(map(finger_signature, schematic))
