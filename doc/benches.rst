@@ -121,8 +121,11 @@ A setting prints a sigmoid error of 100 when its fitted 10 to 90 %
 transition, I0 ± ln 9/A, does not lie inside the sweep, when its A reaches
 the fit's bound of 2000/µA, when its transition is narrower than four sweep
 steps, or when its output does not rise. Its derivative error is then 100
-as well. A derivative error of 100 is also printed when the extreme of D
-with the largest magnitude is negative or when k comes out negative.
+as well. A derivative error of 100 is also printed when k comes out
+negative or zero. When the extreme of D with the largest magnitude is
+negative, the derivative error is the larger of 100 and its error against
+k times the slope, so that a statistic over mismatch samples is not
+clipped at 100.
 
 A setting whose D runs against the slope of the fitted sigmoid, or whose
 peak is not positive, prints an snr of −100 dB. A gain difference between
@@ -138,41 +141,40 @@ fall by 3 dB up to 1 GHz.
 5. Figures on the schematic
 ===========================
 
-The figures below are those of the cell on its schematic, made by ``signoff
-run signoff/sigmoid_neuron.toml`` on the design of the commit that balanced
-R_AB with a 1.06 µm NMOS beside four 0.92 µm PMOS fingers. The earlier
-options are recorded in the Pair and R_AB study, sections 4 and 5.
+The figures below are those of the cell on its schematic (commit 816c047,
+``signoff run signoff/sigmoid_neuron.toml``). The options tried before the
+design are recorded in the Pair and R_AB study, sections 4 and 5.
 
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 Corner       Sigmoid    Derivative  Gain     Midpoint     Supply    SNR      Bandwidth
              error (%)  error (%)   ratio    shift (µA)   (µA)      (dB)     (MHz)
 ===========  =========  ==========  =======  ===========  ========  =======  =========
-tt           1.60       6.96        5.41     −0.063       17.01     40.52    2.43
-ss_cold      2.29       7.79        4.41     −0.051       16.81     40.81    2.71
-ff_hot       1.29       6.83        4.91     −0.082       17.15     40.41    2.85
-sf           2.04       7.26        4.37     −0.062       17.04     40.42    2.81
-fs           1.05       7.53        6.40     −0.059       16.98     40.65    2.15
+tt           1.61       6.96        5.43     −0.063       17.01     40.52    2.41
+ss_cold      2.34       7.79        4.44     −0.051       16.86     40.81    2.68
+ff_hot       1.30       6.83        4.92     −0.082       17.15     40.41    2.84
+sf           2.06       7.33        4.39     −0.062       17.04     40.42    2.79
+fs           1.05       7.51        6.43     −0.059       16.98     40.65    2.13
 Limit        at most 4  at most 8   at       −1 to 1      at most   at       at least
                                     least 4               20        least    1
                                                                     40
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 
-These figures were made before the schematic carried junction areas, and
-section 6 gives the change at ff_hot.
-
 Every row holds at every corner. The highest setting is ladder step 13 at
 tt, 8 at ss_cold, 16 at ff_hot, 11 at sf and 15 at fs. The least margins are
 those of the derivative error at ss_cold, 0.21 %, and of the SNR at ff_hot,
-0.41 dB.
+0.41 dB. The SNR is the least over the three settings, and at ff_hot the
+highest setting gives it. The lowest setting gives 40.43 dB there.
 
 Over 40 mismatch samples at tt the midpoint shift has a mean of −0.067 µA
 and a σ of 0.040 µA, so the mean ± 3σ spans −0.188 to 0.053 µA, inside
-±1 µA. The derivative error has a mean of 58.5 % and a σ of 41.0 %, and
-only 1 sample holds it within 8 %. The mean + 3σ is 181.5 %. In 2 samples D
+±1 µA. The derivative error has a mean of 145.1 % and a σ of 295.7 %, and
+only 1 sample holds it within 8 %. The mean + 3σ is 1032 %. The largest
+errors come from samples whose D has a negative extreme, which print their
+full error against k times the slope, 1674 % at the most. In 2 samples D
 runs against the sigmoid's slope and the snr prints −100 dB. The other 38
-give 40.5 dB on average and 31.8 dB at the least. The mean − 3σ of all 40 is
-−60.4 dB. The difference between the two stages, in offset and in gain,
-causes these misses, and the matching study takes them up.
+give 31.8 dB at the least. The mean − 3σ of all 40 is −60.4 dB. The
+difference between the two stages, in offset and in gain, causes these
+misses, and the matching study takes them up.
 
 6. Junctions of the schematic
 =============================
@@ -207,62 +209,61 @@ loads and mirror    1.73/2    0.2422    0.49305   2.01     4.03     6
 The extraction gives these figures to all 43 fingers. Magic names drain
 and source in its own order, and at each finger with an end column it puts
 that column on the source net, as the schematic does. The run was ``bash
-doc/runs/junction_bandwidth.sh`` with the commit that adds junction areas
-to the netlist writer as its argument. It flattens ``build/gds/sigmoid_stage.gds`` with
+doc/runs/junction_bandwidth.sh 7d8440e 816c047``, where commit 816c047
+adds the junctions to the netlist writer and commit 7d8440e precedes it.
+For each commit the script flattens ``build/gds/sigmoid_stage.gds`` with
 KLayout, reads it into Magic 8.3.629 with the kit's magicrc, and writes it
 with ext2spice in ngspice format with scale off. A unit test of the netlist
 writer extracts the stage of the test cases the same way and compares
 every finger.
 
-The noise bench at ff_hot before and after the junctions is compared in
-the table below. The same script ran ``signoff sim
-signoff/sigmoid_neuron.toml noise --corner ff_hot --schematic --samples 0``
-in a copy of commit 7e3606b for the first column and of the commit that
-adds junction areas to the netlist writer for the second.
+The same run then ran ``signoff sim signoff/sigmoid_neuron.toml noise
+--corner ff_hot --schematic --samples 0`` in a copy of each commit. The
+noise bench's figures before and after the junctions are compared in the
+table below.
 
 =======================  ========  ========
 Figure                   Before    After
 =======================  ========  ========
-bandwidth_mhz            2.8523    2.8450
-bandwidth_mhz_lowest     12.243    12.020
+bandwidth_mhz            2.8444    2.837
+bandwidth_mhz_lowest     12.243    12.02
 bandwidth_mhz_nominal    10.099    9.9709
-bandwidth_mhz_highest    2.8523    2.8450
-snr_db                   40.415    40.415
+bandwidth_mhz_highest    2.8444    2.837
+snr_db                   40.414    40.414
 snr_db_lowest            40.425    40.425
 snr_db_nominal           40.42     40.42
-snr_db_highest           40.415    40.415
+snr_db_highest           40.414    40.414
 =======================  ========  ========
 
 The junctions lower the bandwidth by 1.8 % at the lowest setting and by
 0.3 % at the highest, where the bandwidth row is judged. The SNR does not
 move in the printed digits.
 
-The script also ran the dc bench at ff_hot and ss_cold, with ``--corner
-ff_hot,ss_cold`` in the same command. Its figures kept every printed digit
-but those in the table below.
+The run also ran the dc bench with ``--corner ff_hot,ss_cold`` in the same
+way. Its figures kept every printed digit but those in the table below.
 
-=======  =============================  ========  ========
+=======  =============================  ========  =========
 Corner   Figure                         Before    After
-=======  =============================  ========  ========
+=======  =============================  ========  =========
+ff_hot   sigmoid_error_pct              1.2966    1.2965
+ff_hot   sigmoid_error_pct_lowest       0.042415  0.042414
+ff_hot   sigmoid_error_pct_highest      1.2966    1.2965
 ff_hot   derivative_error_pct           6.8287    6.8293
 ff_hot   derivative_error_pct_lowest    6.8287    6.8293
 ff_hot   derivative_error_pct_nominal   6.4178    6.4183
-ff_hot   derivative_error_pct_highest   6.252     6.2525
-ff_hot   sigmoid_error_pct_lowest       0.042415  0.042414
+ff_hot   derivative_error_pct_highest   6.2545    6.255
 ff_hot   stage_gain_pct                 −0.07905  −0.078963
-ss_cold  sigmoid_error_pct              2.2876    2.2875
-ss_cold  sigmoid_error_pct_highest      2.2876    2.2875
+ff_hot   supply_ua                      17.149    17.15
+ss_cold  derivative_error_pct_highest   7.5564    7.5563
+ss_cold  gain_a_highest                 3.3803    3.3802
 ss_cold  supply_ua                      16.808    16.862
-=======  =============================  ========  ========
+=======  =============================  ========  =========
 
-At ff_hot no output moves by more than 7.3 µV at any sweep point. The added
-junction leakage at 85 °C is the likely cause, which no run separated. At
-ss_cold the outputs move by 12 µV at most up to the highest setting, ladder
-step 8. Above it they move more with each step, up to 3.7 mV at step 16 and
-IIN = +5 µA, the point whose supply current sets supply_ua. At such points
-node IIN rises above the well of R_AB's PMOS fingers (Design review of the
-plan, section 6), so the likely cause is their drain junction, which had no
-area before and now conducts. No run separated that current either.
+The supply current at ss_cold rises by 54 nA. At the top ladder steps at
+ss_cold, node B rises above the well of R_AB's PMOS fingers on node A
+(Design review of the plan, section 6, T4), so the likely cause is their
+junction on node B, which had no area before and now conducts. No run
+separated that current.
 
 7. Run time
 ===========

@@ -68,7 +68,7 @@ finding is closed once all of those exist, and each open finding is an
      - Closed. The ladder of 16 settings runs in one ngspice process, and
        tests/test_measure.py holds both cases. ``awagm size`` writes the
        ladder from the corners' thresholds, and gain_ratio holds at every
-       corner on the schematic, with 4.37 at sf the least (Benches,
+       corner on the schematic, with 4.39 at sf the least (Benches,
        section 5).
    * - R5
      - With the kit's real noise the SNR is 35.5 dB at ff_hot.
@@ -79,8 +79,8 @@ finding is closed once all of those exist, and each open finding is an
      - Closed. tests/test_noise.py holds the prediction within 2 dB of the
        noise bench at tt (39.12 against 38.56 dB for the first cut). With
        tails of four times the area the snr row holds at every corner on
-       the schematic, with 40.42 dB at ff_hot the least (Pair and R_AB
-       study, section 5).
+       the schematic, with 40.41 dB at ff_hot at the highest setting the
+       least (Pair and R_AB study, section 7).
    * - R6
      - The swing follows the load resistor's corner and leaves 0.16 V of
        headroom at ss_cold.

@@ -29,17 +29,23 @@ stage_gain_pct       S of VOUT1 over S of VOUT2, less 1, in percent
 ===================  ========================================================
 
 The design step d comes from the sizing. A run whose VOUT1 or VOUT2 fit
-is not determined prints 100 for both. An offset of 1 µA of IIN is
+breaks any rule of Benches of the neuron, section 4, prints 100 for both.
+A fit that converged but whose transition leaves the sweep counts as
+broken, since its offset would be extrapolated. An offset of 1 µA of IIN is
 A·n·UT of V_B, 22.4 mV at tt at the lowest gain with the sizing's n·UT of
-38.0 mV, and the tables below give the offset in mV of V_B.
+38.0 mV (commit a6fc343, ``awagm size``, and the dc bench of the run of
+Pair and R_AB study, section 7), and the tables below give the offset in
+mV of V_B.
 
 3. Whole cell over mismatch
 ===========================
 
-The 40 mismatch samples at tt of the run of Pair and R_AB study, section 7,
-were measured again with ``awagm.measure dc`` on their dc files. The mean
-and the sample standard deviation of each figure are given in the table
-below.
+The dc files of the 40 mismatch samples at tt from the run of Pair and
+R_AB study, section 7 (commit a6fc343, ``signoff run
+signoff/sigmoid_neuron.toml``), were measured again by the dc bench's
+script of commit 4338eef, ``build/venv/bin/python -m awagm.measure dc``
+with SIGNOFF_DIR set to each sample's run folder. The mean and the sample
+standard deviation of each figure are given in the table below.
 
 ===============  ==========  ==========  ===================  ==========
 Figure           Mean        1σ          Range of 40 samples  Budget, 1σ
@@ -52,17 +58,20 @@ The offset is 1.4 times its budget and the gain difference 130 times its
 budget. A gain difference ε between the stages adds ε·S·σ(x) to D, about
 ε/(d/4) of its peak, so 4.27 % alone is worth about 80 % of the peak. The
 same samples gave a derivative error of 58.5 % on average with a σ of
-41.0 % (Benches of the neuron, section 5), and this is why
-derivative_mismatch and snr_mismatch miss by far on the schematic.
+41.0 %, where the script of that run printed 100 for a D with a negative
+extreme. The script now prints such a D's full error, and the run of
+Benches of the neuron, section 5, gives 145.1 % and 295.7 % over 40
+samples. This is why derivative_mismatch and snr_mismatch miss by far on
+the schematic.
 
 4. Split by device group
 ========================
 
-Each device's sensitivity was found by ``build/venv/bin/python
-doc/runs/matching_split.py`` on this commit's netlist at tt and the lowest
-gain. One ngspice process runs the nominal sweep and then one sweep with a
-1 mV source in series with the gate of one device's fingers, or with one
-output resistor 0.1 % longer. Each device's sigma follows from the kit's
+Each device's sensitivity was found at tt and the lowest gain (commit
+4338eef, ``build/venv/bin/python doc/runs/matching_split.py`` after ``make
+design``). One ngspice process runs the nominal sweep and then one sweep
+with a 1 mV source in series with the gate of one device's fingers, or with
+one output resistor 0.1 % longer. Each device's sigma follows from the kit's
 mismatch coefficients, which give each finger a threshold sigma of the
 coefficient over √(W·L), and each resistor a relative sigma of the
 coefficient over √(W·L) of its body. The kit scales nfet_01v8's coefficient
@@ -110,10 +119,11 @@ the resistor heads, whose mismatch coefficient applies to a head of about
 The first attempt sizes the devices that set each stage's gain by
 Pelgrom's law. The load, the reference load and the output mirror of each
 stage go from 2 fingers of 1.73/2 µm to 4 fingers of 1.73/4 µm, four times
-the gate area at the same W/L, which halves their threshold sigma. It was
-run by ``bash doc/runs/matching_attempt.sh`` on a copy of this commit's
-design, sized by ``awagm size`` and run over 40 samples at tt on the
-schematic. The figures are given in the table below beside the design's.
+the gate area at the same W/L, which halves their threshold sigma. A copy
+of the design was sized by ``awagm size``, split by device group and run
+over 40 samples at tt on the schematic (commit 50dd50d, ``bash
+doc/runs/matching_attempt.sh``). The figures are given in the table below
+beside the design's.
 
 ========================  ===========  ===========  ==========  ==========
 Figure                    Design       Attempt 1    Budget or   Unit
@@ -128,12 +138,14 @@ snr_mismatch              −60.4        −30.2        at least    dB, 3σ
                                                     40
 ========================  ===========  ===========  ==========  ==========
 
-The gain difference halves, as Pelgrom's law has it, and both rows still
-miss by far. The PMOS row of the stage layout had room for the longer
+Both derivative_mismatch figures were made while the script printed 100
+for a D with a negative extreme. The gain difference halves, as Pelgrom's
+law has it, and both rows still miss by far. The PMOS row of the stage layout had room for the longer
 fingers beside the pair's row, so the stage's bounding box stays at
-1146.4 µm², and the gate area grows by 62 µm² a stage. Here the split
-lies 51 % above the whole cell's gain difference, against 22 % for the
-design, and the cause was not found.
+1146.4 µm² (commit 50dd50d with the attempt's design file, ``awagm size``
+and ``awagm layout``), and the gate area grows by 62 µm² a stage. Here the
+split lies 51 % above the whole cell's gain difference, against 22 % for
+the design, and the cause was not found.
 
 7. Open items
 =============

@@ -44,9 +44,9 @@ and the PMOS devices in a mirrored row in an n-well over a tap strip on VDD.
 Seven met1 tracks run between the rows, and each terminal reaches its track
 on a met2 stub. Every pin is labelled on met1.
 
-The sign-off figures of the layout are given in the table below. They were
-made by ``signoff run signoff/sigmoid_neuron.toml`` on the design of this
-commit, with the bias device and tails at 0.84/4 µm.
+The sign-off figures of the layout are given in the table below, with the
+bias device and tails at 0.84/4 µm (commit a6fc343, ``signoff run
+signoff/sigmoid_neuron.toml``).
 
 =================  ===============================================
 Check              Result
@@ -107,7 +107,9 @@ fs       −0.98        −0.13           0.316         1.35           4.05
 =======  ===========  ==============  ============  =============  ============
 
 With the first cut's 0.42/2 µm tails the tail current rose by 2.6 to
-4.6 % over the input sweep, and the midpoint shift was 0.80 to 1.93 mV.
+4.6 % over the input sweep, and the midpoint shift was 0.80 to 1.93 mV
+(commit 1f6539a, ``signoff sim signoff/sigmoid_neuron.toml stage --corner
+CORNER --samples 0``).
 The longer tails hold it within 1.6 %, and the midpoint shift within
 0.36 mV. The pair's device currents balanced at VIN = VREF at every corner,
 to the 1 mV step of the sweep, in the run ``bash doc/runs/stage_balance.sh``
@@ -152,8 +154,10 @@ droop_pct          6.99 %     0.014 %    6.97 to 7.03 %
 =================  =========  =========  ===================
 
 The full output current varies by 3.7 % at 1σ, from the tail mirror and the
-output mirror together, against 5.7 % with the first cut's tails, and the
-output ratio by 2.9 % at 1σ, from the output mirror against its load.
+output mirror together, against 5.7 % with the first cut's tails (commit
+1f6539a, ``signoff sim signoff/sigmoid_neuron.toml stage --corner tt
+--samples 40``), and the output ratio by 2.9 % at 1σ, from the output
+mirror against its load.
 
 4.4 Rows
 --------
@@ -182,8 +186,8 @@ The tail headroom limit is the tail's saturation voltage at ss_cold plus
 50 mV. The tail node is lowest at VIN = VREF − 0.2 V, and there at ss_cold
 the tail finger's 2/(gm/ID) is 199 mV and the kit's vdsat 153 mV (Stage first
 cut, section 3.1). The limit takes the larger, 199 mV, adds 50 mV and rounds
-up to 0.25 V. For the 0.84/4 µm tails ``awagm size`` gives 193.8 mV there,
-so the limit still covers them.
+up to 0.25 V. For the 0.84/4 µm tails ``awagm size`` gives 193.8 mV there
+(commit a6fc343), so the limit still covers them.
 
 4.5 Planted fault
 -----------------
@@ -200,10 +204,10 @@ the faults check of the run of section 3, the offset without mismatch was
 ===================
 
 The stage bench was run once outside CI at the crossings of process and
-temperature that the corners allow, with ``signoff sim
-signoff/sigmoid_neuron.toml stage --samples 0`` and ``--at temp=85`` on
-ss_cold and ``--at temp=-40`` on ff_hot, on the design of this commit. The stage has no
-passive device, so no crossing of resistors or capacitors against
+temperature that the corners allow (commit a6fc343, ``signoff sim
+signoff/sigmoid_neuron.toml stage --samples 0`` with ``--corner ss_cold
+--at temp=85`` and with ``--corner ff_hot --at temp=-40``). The stage has
+no passive device, so no crossing of resistors or capacitors against
 transistors applies. The results are given in the table below, and neither
 case fails a row.
 

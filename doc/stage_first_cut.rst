@@ -227,14 +227,21 @@ VREF2 can rise if extraction or the R_AB study needs more margin.
 It comes out below N × 1 µA at every corner. The tool predicts It with the
 tail at its own VDS.
 
-The run ``doc/runs/finger_binning.sh`` compares one instance of four fingers
-with four instances of one finger, each at 0.3 V on the bias diode's gate.
-Without ``wnflag = 1``, ngspice takes the bin of the four-finger instance
-from its total width, and its current is 0.64 times that of the four
-instances at tt. With ``wnflag = 1`` the kit still computes its corner shift
-of threshold from the total width, and the ratio is 0.87 at sf and 1.14 at
-fs. ``awagm netlist`` therefore writes every device as one instance a
-finger.
+The run ``bash doc/runs/finger_binning.sh`` compares one instance of four
+fingers with four instances of one finger, each at 0.3 V on the bias
+diode's gate. At commit f1a2199 it ran ngspice without a start-up file.
+Without ``wnflag = 1``, ngspice took the bin of the four-finger instance
+from its total width, and its current was 0.64 times that of the four
+instances at tt. With ``wnflag = 1`` the kit still computed its corner
+shift of threshold from the total width, and the ratio was 0.87 at sf and
+1.14 at fs. ``awagm netlist`` therefore writes every device as one instance
+a finger.
+
+At commit 7d8440e the same script runs each deck through ``awagm.spice``,
+in ngspice's HSPICE compatibility mode as sign-off runs the kit. With
+``wnflag = 1`` the ratio is 1.000 at tt, 0.872 at sf and 1.138 at fs.
+Without it the kit finds no model bin for the four-finger instance, and
+the runs at all three corners stop with an error.
 
 The pair's 1σ offset is 0.86 mV with the kit's nfet_01v8_lvt Avt of
 5.46 mV·µm, within the 2 mV budget. The pfet_01v8_lvt Avt is 10.9 mV·µm, so
