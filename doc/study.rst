@@ -189,18 +189,23 @@ with the well on A the fit of one setting fails outright.
 
 Fitting each output alone shows where the derivative error comes from.
 Each corner's ``dc_lowest.txt`` from the run of section 7 was fitted by
-``build/venv/bin/python doc/runs/stage_fits.py``. Two logistics equal but for their midpoints,
-measured the way the bench measures D, leave 3.8 to 3.9 %, the error of the
-step itself. The rest comes from a difference in slope. Stage 2's fitted A
-lies 0.7 to 0.8 % below stage 1's at the lowest setting at every corner.
-Its input device carries 16/13 times the reference's current density at
-its midpoint, so its gm/ID is lower there. Stage 2's fitted midpoint also
-lies 0.26 to 0.41 µA of IIN above stage 1's, 7 to 9 mV of V_B at the
-tables' R_AB, and R_AB's slope with V_B adds to the difference
-as the overdrives shrink up the ladder. With three 1 µm PMOS fingers beside
-a 1 µm NMOS, the R_AB of commit 4a8e24a, stage 2's A lay 2.1 % above stage
-1's at ss_cold on the eighth step of the sized ladder (commit 4a8e24a,
-``bash doc/runs/balance_at_commit.sh 4a8e24a as_is``).
+``build/venv/bin/python doc/runs/stage_fits.py``. Two logistics equal but
+for their midpoints, measured the way the bench measures D, leave 3.8 to
+3.9 %, the error of the step itself. The rest comes from a difference in
+slope. Stage 2's fitted A lies 0.7 to 0.8 % below stage 1's at the lowest
+setting at every corner. Its input device carries 16/13 times the
+reference's current density at its midpoint, so its gm/ID is lower there.
+Stage 2's fitted midpoint also lies 0.26 to 0.41 µA of IIN above stage
+1's, 7 to 9 mV of V_B at the tables' R_AB, and R_AB's slope with V_B adds
+to the difference as the overdrives shrink up the ladder.
+
+The script ``doc/runs/balance_at_commit.sh`` of commit 20e445c re-runs an
+earlier commit. It unpacks the commit into a copy, builds that commit's
+own tables, sizes each option there and runs the dc bench on the
+schematic at every corner. With three 1 µm PMOS fingers beside a 1 µm
+NMOS, the R_AB of commit 4a8e24a, stage 2's A lay 2.1 % above stage 1's at
+ss_cold on the eighth step of the sized ladder (``bash
+doc/runs/balance_at_commit.sh 4a8e24a as_is``).
 
 The balance of R_AB's two devices sets that slope. With β of each device
 in triode, the conductance moves as (βP − βN) times V_B − V_A, so more
@@ -240,8 +245,8 @@ The option of a 1.06 µm NMOS finger beside four 0.92 µm PMOS fingers meets
 both rows at every corner, and it is the choice. A 1.15 µm NMOS beside
 four 1 µm fingers, of the same balance, was run on a copy of commit
 4a8e24a, before the sizing had its transition check, and so was a 1.30 µm
-NMOS beside four 1 µm fingers (commit 4a8e24a, ``bash
-doc/runs/balance_at_commit.sh 4a8e24a n115_p4 n130_p4``). Their figures
+NMOS beside four 1 µm fingers (``bash doc/runs/balance_at_commit.sh
+4a8e24a n115_p4 n130_p4``, section 4.3). Their figures
 are given in the table below.
 
 ===================  ==========  =======  =======  ==============
@@ -269,8 +274,8 @@ and stage 2's reference take 18 fingers, against 16 for stage 1's
 reference and stage 2's input, so that both pairs carry the same density
 difference and d = 2·ln(18/16) = 0.236. Stage 2's fitted A then lies 0.42 %
 above stage 1's at the lowest setting at ss_cold, and the derivative error
-there falls to the table's figure (commit a6fc343, ``bash
-doc/runs/balance_at_commit.sh a6fc343 n100_p3_split``). Up the ladder
+there falls to the table's figure (``bash doc/runs/balance_at_commit.sh
+a6fc343 n100_p3_split``, section 4.3). Up the ladder
 R_AB's slope is no longer offset by the pair's, and the derivative row ends
 the ladder at ss_cold after 6 steps. It is not kept. A split between the
 two would balance the rows better, and it is left to the matching of the
