@@ -389,9 +389,10 @@ def ladder_name(step):
 def gain_ratio(highest, lowest, step):
     """A at the highest setting over A at the lowest, 1 when they are one setting."""
 
-    # A lowest setting without a determined A leaves the ratio undecided, and
-    # an undecided ratio prints its worst.
-    if not lowest.determined:
+    # A lowest setting whose fit fails any rule leaves the ratio undecided, and
+    # an undecided ratio prints its worst. A converged fit whose transition
+    # leaves the sweep counts too, since its A is extrapolated.
+    if lowest.failure:
         return RATIO_FAILED
     if step == 0:
         return 1.0
@@ -399,7 +400,7 @@ def gain_ratio(highest, lowest, step):
 
 
 def midpoint_shift(lowest):
-    if not lowest.determined:
+    if lowest.failure:
         return SHIFT_FAILED
     return lowest.midpoint - DESIGN_MIDPOINT
 

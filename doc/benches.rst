@@ -121,7 +121,9 @@ A setting prints a sigmoid error of 100 when its fitted 10 to 90 %
 transition, I0 ± ln 9/A, does not lie inside the sweep, when its A reaches
 the fit's bound of 2000/µA, when its transition is narrower than four sweep
 steps, or when its output does not rise. Its derivative error is then 100
-as well. A derivative error of 100 is also printed when k comes out
+as well. When the lowest setting's fit breaks any of these rules, the run
+prints a gain_ratio of 0 and a midpoint_shift_ua of 100, since its A and
+I0 would be extrapolated. A derivative error of 100 is also printed when k comes out
 negative or zero. When the extreme of D with the largest magnitude is
 negative, the derivative error is the larger of 100 and its error against
 k times the slope, so that a statistic over mismatch samples is not

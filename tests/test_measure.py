@@ -798,6 +798,15 @@ def test_failed_stage_fit_prints_the_failed_figures(vout, stage):
     assert measure.stage_difference(*fits, SHIFT) == (measure.SHIFT_FAILED, measure.FAILED)
 
 
+def test_lowest_fit_leaving_the_sweep_prints_the_worst_ratio_and_shift():
+    # converged at A = 1.6 /uA, 3.8 uA off centre, so its 10-90 % points lie past +5 uA
+    lowest = measure.fit_sigmoid(CURRENT, sigmoid(1.6, 3.8))
+    highest = measure.fit_sigmoid(CURRENT, sigmoid(6.4))
+    assert lowest.determined and "leaves the sweep" in lowest.failure
+    assert measure.gain_ratio(highest, lowest, 5) == measure.RATIO_FAILED
+    assert measure.midpoint_shift(lowest) == measure.SHIFT_FAILED
+
+
 def test_bench_prints_no_stage_difference_for_equal_stages(run):
     status, figures, _ = run("dc")
     assert status == 0
