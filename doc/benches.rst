@@ -285,9 +285,12 @@ at few points or none.
 
 Those times were measured at commit cb35a63. In ``.ci/run`` at commit
 953ceed, pinned to two cores, the 45 runs of each bench took 52 s a dc run
-and 64 s a noise run on average, for 18 settings. The dc bench of commit
-cb35a63 ran again on the same host in 44 s, so the host ran about 1.5
-times slower than when the first times were taken. At tt a dc run with
+and 64 s a noise run on average, for 18 settings. The dc bench and
+netlist of commit cb35a63, put into the deck that ``signoff`` wrote for tt
+and run through ``python -m awagm.spice`` on the same host, took 44 s. The
+first times came from ``signoff sim``, so the two are close but not the
+same run, and the host ran about 1.5 times slower than when the first
+times were taken. At tt a dc run with
 the junctions of section 6 took 2 to 9 % longer than without them, in two
 pairs of runs side by side through ``python -m awagm.spice``. On that host
 the whole of ``.ci/run`` took 3820 s on two cores, 2824 s of it in the
