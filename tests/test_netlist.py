@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from awagm import design, netlist, samples
-from awagm.layout import primitives as p
+from awagm.layout import primitives
 from awagm.layout import stage as stage_layout
 
 JUNCTION_KEYS = ("ad", "as", "pd", "ps")
@@ -133,8 +133,8 @@ def test_single_finger_has_two_ends(kit, good_stage):
 def test_fingers_share_out_the_drawn_diffusion(width, length, fingers):
     layout = db.Layout()
     layout.dbu = 0.001
-    device = p.mos(p.Drawing(layout, layout.create_cell("device")), "m", "nfet_01v8", width, length, fingers,
-                   pmos=False, lvt=False)
+    drawing = primitives.Drawing(layout, layout.create_cell("device"))
+    device = primitives.mos(drawing, "m", "nfet_01v8", width, length, fingers, pmos=False, lvt=False)
     shares = [netlist.junctions(width, finger, fingers) for finger in range(1, fingers + 1)]
 
     # area off the gates, and perimeter with every gate edge once on each side
