@@ -267,7 +267,7 @@ def load_gain(path, data=None):
     path, data = read(path, data)
     where = f"{path} [gain]"
     table = _table(data, "gain", str(path), "gain")
-    _refuse_unknown(table, {"lowest", "nominal", "ladder", "reason"}, where)
+    _refuse_unknown(table, {"lowest", "nominal", "ladder", "held", "reason"}, where)
     for key in ("lowest", "nominal", "ladder"):
         if key not in table:
             raise DesignError(f"{where}: missing key {key!r}")
@@ -282,6 +282,18 @@ def load_gain(path, data=None):
     settings = [lowest, _setting(table["nominal"], "nominal", where)]
     settings += [_setting(value, f"ladder{step:02d}", where) for step, value in enumerate(ladder, 1)]
     return tuple(settings)
+
+
+def held_step(path, data=None):
+    """Ladder step at which the mismatch samples are measured, the highest found at tt."""
+    path, data = read(path, data)
+    where = f"{path} [gain]"
+    settings = load_gain(path, data)
+    table = data["gain"]
+    if "held" not in table:
+        raise DesignError(f"{where}: missing key 'held'")
+    step = _number(table, "held", where, int, 0, len(settings) - 2)
+    return step
 
 
 # ----------------------------------------------------------------------------
@@ -300,7 +312,8 @@ RAB_DEVICES = (
 NEURON_KEYS = {
     "vref1":                (float, 0.0, SUPPLY),
     "vref2":                (float, 0.0, SUPPLY),
-    "stage2_input_fingers": (int,   0,   None),
+    "wide_fingers":         (int,   0,   None),
+    "narrow_fingers":       (int,   0,   None),
 }
 RESISTOR_KEYS = ("model", "l", "reason")
 
@@ -320,30 +333,56 @@ class Neuron:
     stage: Stage
     vref1: float
     vref2: float
-    stage2_input_fingers: int
+    wide_fingers: int
+    narrow_fingers: int
     devices: tuple
     resistors: tuple
     settings: tuple
+    held: int           # ladder step of the mismatch samples
 
     @property
     def step(self):
-        """Normalised step d = ln K of the ratioed stage-2 pair."""
-        reference = self.stage.device("reference")
-        return math.log(reference.total_width / (self.stage2_input_fingers * reference.width))
+        """Normalised step d = ln K between the stages, each pair ratioed by the root of K."""
+        return 2 * math.log(self.wide_fingers / self.narrow_fingers)
 
 
-def _stage_copy(stage, number, input_fingers):
+# Output legs of each stage in the centred output: VOUT1 takes half of each
+# stage's output current and VOUT2 the whole of stage 2's.
+# stage  leg      share  output
+LEGS = (
+    (1,      "half",  0.5,   "VOUT1"),
+    (2,      "half",  0.5,   "VOUT1"),
+    (2,      "full",  1.0,   "VOUT2"),
+)
+
+
+def legs_of(number):
+    return [(name, share, output) for stage, name, share, output in LEGS if stage == number]
+
+
+def _stage_copy(stage, number, input_fingers, reference_fingers, where):
     """One stage's devices on the cell's nets, the bias device left to the cell."""
-    nets = {"VIN": "IIN", "VREF": "VREF2", "VOUT": f"VOUT{number}", "TAIL": f"TAIL{number}",
-            "X1": f"X{number}1", "X2": f"X{number}2"}
+    nets = {"VIN": "IIN", "VREF": "VREF2", "TAIL": f"TAIL{number}", "X1": f"X{number}1", "X2": f"X{number}2"}
+    fingers = {"input": input_fingers, "reference": reference_fingers}
     devices = []
     for device in stage.devices:
         if device.name == "bias":
             continue
-        fingers = input_fingers if device.name == "input" else device.fingers
-        devices.append(replace(device, name=f"s{number}_{device.name}", fingers=fingers,
-                               **{terminal: nets.get(getattr(device, terminal), getattr(device, terminal))
-                                  for terminal in ("drain", "gate", "source", "body")}))
+        terminals = {terminal: nets.get(getattr(device, terminal), getattr(device, terminal))
+                     for terminal in ("drain", "gate", "source", "body")}
+        if device.name != "mirror":
+            devices.append(replace(device, name=f"s{number}_{device.name}",
+                                   fingers=fingers.get(device.name, device.fingers), **terminals))
+            continue
+
+        # The stage's mirror is the full leg, and a half leg takes half its fingers.
+        for name, share, output in legs_of(number):
+            count = device.fingers * share
+            if count != int(count):
+                raise DesignError(f"{where}: the mirror's {device.fingers} fingers give no {name} leg of "
+                                  f"{share:g} times as many; give it an even count")
+            devices.append(replace(device, name=f"s{number}_{name}", fingers=int(count),
+                                   **dict(terminals, drain=output)))
     return devices
 
 
@@ -357,16 +396,16 @@ def load_neuron(path, kit, data=None):
     values = {key: _number(table, key, where, kind, lowest, highest)
               for key, (kind, lowest, highest) in NEURON_KEYS.items()}
 
-    # The ratioed pair shifts stage 2 toward higher V_B only with fewer input fingers.
-    reference = stage.device("reference")
-    if values["stage2_input_fingers"] >= reference.fingers:
-        raise DesignError(f"{where}: stage2_input_fingers = {values['stage2_input_fingers']} must be below "
-                          f"the reference's {reference.fingers}, so that stage 2 switches at a higher V_B")
+    # Stage 1's input is the wide side of its pair and stage 2's the narrow
+    # side, so that stage 1 switches at the lower V_B.
+    if values["wide_fingers"] <= values["narrow_fingers"]:
+        raise DesignError(f"{where}: wide_fingers = {values['wide_fingers']} must be above narrow_fingers = "
+                          f"{values['narrow_fingers']}, so that stage 1 switches at a lower V_B than stage 2")
 
     # R_AB
     rab = [_device(table, *row, path, kit, section="neuron") for row in RAB_DEVICES]
 
-    # output loads, one a stage
+    # output loads, one an output
     load = _table(table, "load", where, "neuron.load")
     _refuse_unknown(load, RESISTOR_KEYS, f"{where}.load")
     kind = _kit_name(load, "model", f"{where}.load", kit.resistor, "resistor name")
@@ -374,7 +413,8 @@ def load_neuron(path, kit, data=None):
     resistors = tuple(Resistor(f"load{number}", kind, length, f"VOUT{number}", "VSS", "VSS") for number in (1, 2))
 
     bias = stage.device("bias")
-    devices = (tuple(rab) + (bias,) + tuple(_stage_copy(stage, 1, reference.fingers))
-               + tuple(_stage_copy(stage, 2, values["stage2_input_fingers"])))
-    return Neuron(stage=stage, devices=devices, resistors=resistors, settings=load_gain(path, data), **values)
-
+    wide, narrow = values["wide_fingers"], values["narrow_fingers"]
+    devices = (tuple(rab) + (bias,) + tuple(_stage_copy(stage, 1, wide, narrow, f"{path} [stage.mirror]"))
+               + tuple(_stage_copy(stage, 2, narrow, wide, f"{path} [stage.mirror]")))
+    return Neuron(stage=stage, devices=devices, resistors=resistors, settings=load_gain(path, data),
+                  held=held_step(path, data), **values)

@@ -20,8 +20,9 @@ from awagm import design, spice, tables
 # Bench output
 # ----------------------------------------------------------------------------
 
-DESIGN = "build/design/sigmoid_neuron.json"
-LIMITS = "signoff/sigmoid_neuron.limits.toml"
+DESIGN   = "build/design/sigmoid_neuron.json"
+LIMITS   = "signoff/sigmoid_neuron.limits.toml"
+MISMATCH = "mismatch.txt"
 
 SWEEP_FIRST     = -5.0         # uA
 SWEEP_STEP      = 0.05         # uA
@@ -35,6 +36,11 @@ NOISE_POINTS     = 61          # 1 kHz to 1 MHz, 20 a decade
 AC_POINTS        = 121         # 1 kHz to 1 GHz, 20 a decade
 POINTS_A_DECADE  = 20
 NOISE_AGREEMENT  = 0.02        # of the bench's total
+
+# deck's mid crossing against the script's
+PEAK_CURRENT  = 1e-3           # uA
+PEAK_ABSOLUTE = 1e-6           # V
+PEAK_RELATIVE = 1e-4           # of |D|
 
 # file     header names
 COLUMNS = {
@@ -59,7 +65,8 @@ WIDTH_STEPS   = 4                  # narrowest 10-90 % transition, in sweep step
 TEN_NINETY    = math.log(9)        # A (I - I0) at the 90 % point
 FIT_TOLERANCE = 1e-6               # relative, on A at its bound and on the width
 
-ROLES = ("lowest", "nominal", "highest")
+ROLES       = ("lowest", "nominal", "highest")
+HELD_CORNER = "tt"             # corner whose highest step the samples hold
 
 
 class MeasureError(Exception):
@@ -200,6 +207,33 @@ def read_peak(path):
     if noise <= 0:
         raise MeasureError(f"{path}:2: onoise_total {noise:g} V must be above 0")
     return Peak(current=current * 1e6, difference=difference, noise=noise)
+
+
+def read_mismatch(path):
+    """True in a mismatch sample, False in a corner run, as the deck read MC_MM_SWITCH."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"no file {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: not readable: {error}") from None
+
+    # header and one value, nothing more
+    if not lines or lines[0].split() != ["mismatch"]:
+        header = lines[0].strip() if lines else ""
+        raise MeasureError(f"{path}:1: header {header!r}, expected 'mismatch'")
+    if len(lines) != 2:
+        line = min(len(lines) + 1, 3)
+        raise MeasureError(f"{path}:{line}: {len(lines) - 1} value lines, expected one")
+    words = lines[1].split()
+    try:
+        value = float(words[0]) if len(words) == 1 else math.nan
+    except ValueError:
+        value = math.nan
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"{path}:2: mismatch {lines[1].strip()!r} is neither 0 nor 1")
+    return value == 1.0
 
 
 def read_limits(path):
@@ -405,19 +439,34 @@ def midpoint_shift(lowest):
     return lowest.midpoint - DESIGN_MIDPOINT
 
 
-def stage_difference(first, second, step):
-    """Offset of stage 2 against stage 1 in uA of IIN, less the design step, and their swing ratio in %.
+def stage_offset(first, second, step):
+    """Offset of stage 2 against stage 1 in uA of IIN, less the design step, from the fits of VOUT1 and VOUT2.
 
-    The design step d is in units of n*UT, so it spans d/A of IIN, with A
-    the mean of the two fits' slopes.
+    VOUT1 is the mean of both stages, so its midpoint lies halfway between
+    theirs, and VOUT2's is stage 2's. The design step d is in units of n*UT
+    and spans d/A of IIN, with A that of VOUT2.
     """
 
     # Refuse a fit that fails any rule, not only one left undetermined, because
     # a converged fit whose transition leaves the sweep gives an extrapolated offset.
     if first.failure or second.failure:
-        return SHIFT_FAILED, FAILED
-    slope = (first.gain + second.gain) / 2
-    return second.midpoint - first.midpoint - step / slope, 100 * (first.swing / second.swing - 1)
+        return SHIFT_FAILED
+    return 2 * (second.midpoint - first.midpoint) - step / second.gain
+
+
+def stage_gain(sweep):
+    """Step of D across the sweep in % of VOUT1's span, and stage 1's gain over stage 2's less 1 in %.
+
+    VOUT1 is the mean of both stages, so stage 1's gain over stage 2's is
+    1 + 2 (S1/S2 - 1), with S1 and S2 the spans of VOUT1 and VOUT2 between
+    the sweep ends.
+    """
+    first = float(sweep.vout1[-1] - sweep.vout1[0])
+    second = float(sweep.vout2[-1] - sweep.vout2[0])
+    if not (first > 0 and second > 0):
+        return FAILED, FAILED
+    top = float(sweep.difference[-1] - sweep.difference[0])
+    return 100 * top / first, 200 * (first / second - 1)
 
 
 def supply(sweeps):
@@ -429,11 +478,26 @@ def measure_settings(folder, settings):
     return {setting.name: measure(read_dc(folder / f"dc_{setting.name}.txt")) for setting in settings}
 
 
-def pick(settings, measured, limits):
-    """Highest ladder step and the setting of each role."""
-    ladder = [measured[setting.name] for setting in settings[2:]]
-    step = highest_step([(entry.sigmoid_pct, entry.derivative_pct) for entry in ladder], limits)
+def pick(settings, measured, limits, held):
+    """Highest ladder step and the setting of each role, the held step in a mismatch sample."""
+    if held is None:
+        ladder = [measured[setting.name] for setting in settings[2:]]
+        step = highest_step([(entry.sigmoid_pct, entry.derivative_pct) for entry in ladder], limits)
+    else:
+        step = held
     return step, {"lowest": "lowest", "nominal": "nominal", "highest": ladder_name(step)}
+
+
+def held_settings(settings, held):
+    """Lowest, nominal and the held ladder step, the settings of a mismatch sample."""
+    names = {"lowest", "nominal", ladder_name(held)}
+    return tuple(setting for setting in settings if setting.name in names)
+
+
+def check_held(step, held, path):
+    if step != held:
+        raise MeasureError(f"highest step {step} found at {HELD_CORNER} differs from the held step {held}; "
+                           f"[gain] held of {path} must be set to {step}")
 
 
 def failures(measured, report):
@@ -503,11 +567,30 @@ def bandwidth_mhz(frequency, gain1, gain2, source):
                corner_frequency(frequency, gain2, f"{source} gain2")) / 1e6
 
 
+def mid_crossing(sweep):
+    """Input at which VOUT1 first crosses the middle of its swing, and D there, both linear between points."""
+    middle = (sweep.vout1[0] + sweep.vout1[-1]) / 2
+    sign = 1.0 if sweep.vout1[-1] >= sweep.vout1[0] else -1.0
+    current = crossing(sweep.current, sign * sweep.vout1, sign * middle)
+    return current, float(np.interp(current, sweep.current, sweep.difference))
+
+
+def check_peak(peak, sweep, peak_path, dc_path):
+    """Deck's input and D at the mid crossing against the script's, from the same setting's sweep."""
+    current, difference = mid_crossing(sweep)
+    if abs(peak.current - current) > PEAK_CURRENT:
+        raise MeasureError(f"{peak_path}:2: iin {peak.current:.6g} uA differs from the {current:.6g} uA at "
+                           f"which vout1 of {dc_path} crosses the middle of its swing")
+    if abs(peak.difference - difference) > PEAK_ABSOLUTE + PEAK_RELATIVE * abs(difference):
+        raise MeasureError(f"{peak_path}:2: dpeak {peak.difference:.8g} V differs from the {difference:.8g} V "
+                           f"of vout1 - vout2 at {current:.6g} uA in {dc_path}")
+
+
 def setting_snr(peak, measured):
     # A D that runs against the sigmoid's slope is a derivative of the wrong
     # sign and gets the worst snr. A gain difference between the stages can
-    # instead leave a larger negative step at the top of the sweep with a
-    # sound peak, and that step belongs to the derivative error.
+    # instead leave a step at the top of the sweep larger than the peak, and
+    # that step belongs to the derivative error.
     fit, sweep = measured.fit, measured.sweep
     if fit.failure:
         sound = peak_of(sweep.difference) > 0
@@ -517,11 +600,16 @@ def setting_snr(peak, measured):
     return snr_db(peak.difference, peak.noise) if sound else SNR_FAILED
 
 
-def read_noise_files(folder, name):
+def read_noise_files(folder, name, sweep):
     noise_path, ac_path, peak_path = (folder / f"{kind}_{name}.txt" for kind in ("noise", "ac", "peak"))
     frequency, density = read_noise(noise_path)
     ac = read_ac(ac_path)
     peak = read_peak(peak_path)
+
+    # The signal is D where VOUT1 crosses the middle of its swing. The largest
+    # D would move onto the step that a gain difference between the stages
+    # leaves at the top of the sweep.
+    check_peak(peak, sweep, peak_path, folder / f"dc_{name}.txt")
 
     # The total must come from the same spectrum; a V^2 total or another band
     # would leave this agreement by far.
@@ -539,9 +627,10 @@ def read_noise_files(folder, name):
 # ----------------------------------------------------------------------------
 
 
-def dc_figures(folder, settings, limits, design_step, report=lambda line: None):
+def dc_figures(folder, settings, limits, design_step, held=None, report=lambda line: None):
+    """Figures of the dc bench, at the held step when held is given and at the step found otherwise."""
     measured = measure_settings(folder, settings)
-    step, roles = pick(settings, measured, limits)
+    step, roles = pick(settings, measured, limits, held)
     chosen = {role: measured[name] for role, name in roles.items()}
     lowest, highest = chosen["lowest"].fit, chosen["highest"].fit
     failures(measured, report)
@@ -556,31 +645,38 @@ def dc_figures(folder, settings, limits, design_step, report=lambda line: None):
     figures += [(f"sigmoid_error_pct_{role}", chosen[role].sigmoid_pct) for role in ROLES]
     figures += [(f"derivative_error_pct_{role}", chosen[role].derivative_pct) for role in ROLES]
 
-    # When the highest is the last ladder step there is no step beyond it, and
-    # neither beyond figure is printed.
+    # A sample has no search and so no step beyond. When the highest is the
+    # last ladder step there is none either, and neither figure is printed.
     beyond = ladder_name(step + 1)
-    if beyond in measured:
+    if held is None and beyond in measured:
         figures += [("sigmoid_error_pct_beyond",    measured[beyond].sigmoid_pct),
                     ("derivative_error_pct_beyond", measured[beyond].derivative_pct)]
 
-    # difference between the stages at the lowest gain
+    # offset between the stages at the lowest gain
     second = fit_sigmoid(chosen["lowest"].sweep.current, chosen["lowest"].sweep.vout2)
-    offset, gain = stage_difference(lowest, second, design_step)
+    offset = stage_offset(lowest, second, design_step)
+
+    # Take the gain difference from the plateaus at the highest gain, because
+    # the lowest gain's plateaus lie outside the sweep and its fits extrapolate them.
+    top, gain = stage_gain(chosen["highest"].sweep)
 
     figures += [
         ("gain_a_lowest",   lowest.gain),
         ("gain_a_highest",  highest.gain),
         ("highest_step",    step),
         ("stage_offset_ua", offset),
+        ("step_top_pct",    top),
         ("stage_gain_pct",  gain),
     ]
     return figures
 
 
-def noise_figures(folder, settings, limits, report=lambda line: None):
+def noise_figures(folder, settings, limits, held=None, report=lambda line: None):
+    """Figures of the noise bench, at the held step when held is given and at the step found otherwise."""
     measured = measure_settings(folder, settings)
-    step, roles = pick(settings, measured, limits)
-    files = {setting.name: read_noise_files(folder, setting.name) for setting in settings}
+    step, roles = pick(settings, measured, limits, held)
+    files = {setting.name: read_noise_files(folder, setting.name, measured[setting.name].sweep)
+             for setting in settings}
     failures(measured, report)
 
     snr, bandwidth = {}, {}
@@ -612,7 +708,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m awagm.measure",
                                      description="figures of the sigmoid neuron's dc and noise benches")
     parser.add_argument("bench", choices=("dc", "noise"), help="bench whose run folder SIGNOFF_DIR holds")
-    parser.add_argument("--design", default=DESIGN, help="sizing that lists the gain settings")
+    parser.add_argument("--design", default=DESIGN, help="sizing that lists the gain settings and the held step")
     parser.add_argument("--limits", default=LIMITS, help="limits file of the error rows")
     arguments = parser.parse_args(argv)
     notes = []
@@ -620,12 +716,27 @@ def main(argv=None):
     # every figure computed before the first is printed
     try:
         folder = run_folder()
+        sample = read_mismatch(folder / MISMATCH)
         settings = design.load_gain(arguments.design)
         limits = read_limits(arguments.limits)
+
+        # Measure a mismatch sample at the gain code held from the run without
+        # mismatch, because a code searched again in each sample would pick
+        # one at which that sample passes.
+        corner = os.environ.get("SIGNOFF_CORNER")
+        held = design.held_step(arguments.design) if sample or corner == HELD_CORNER else None
+        code = held if sample else None
+        if sample:
+            settings = held_settings(settings, held)
         if arguments.bench == "dc":
-            figures = dc_figures(folder, settings, limits, read_step(arguments.design), notes.append)
+            figures = dc_figures(folder, settings, limits, read_step(arguments.design), code, notes.append)
         else:
-            figures = noise_figures(folder, settings, limits, notes.append)
+            figures = noise_figures(folder, settings, limits, code, notes.append)
+
+        # The tests and the project's own runs set no SIGNOFF_CORNER, and skip
+        # only this comparison.
+        if not sample and corner == HELD_CORNER:
+            check_held(dict(figures)["highest_step"], held, arguments.design)
         names = [name for name, _ in figures]
         if len(set(names)) != len(names):
             raise MeasureError(f"a figure is named twice in {', '.join(names)}")

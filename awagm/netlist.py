@@ -212,6 +212,10 @@ vp      vp      0        {first.vp:g}
 ibias   vdd     ibias    {neuron.stage.ibias:g}
 iin     0       iin      dc 0 ac 1
 
+* Read the kit's mismatch switch onto a node, because a mismatch sample is
+* measured at the gain codes held from tt and a corner run searches them.
+vsample sample  0        {{mc_mm_switch}}
+
 * Clamp the outputs a diode drop beyond the rails, because the load
 * resistor's voltage term turns its resistance negative some hundred volts
 * out, and gmin stepping can land a sweep point on that branch.
@@ -236,8 +240,8 @@ set wr_vecnames
 """
 
 
-def sweep_lines(setting):
-    return f"""alter vn dc = {setting.vn:g}
+def sweep_lines(setting, first=False):
+    text = f"""alter vn dc = {setting.vn:g}
 alter vp dc = {setting.vp:g}
 dc iin {INPUT_LOW:g} {INPUT_HIGH:g} {INPUT_STEP:g}
 let vout1   = v(vout1)
@@ -245,36 +249,55 @@ let vout2   = v(vout2)
 let isupply = -i(vdd)
 wrdata dc_{setting.name}.txt vout1 vout2 isupply
 """
+    if not first:
+        return text
+
+    # Keep the switch as a variable, because each analysis makes a new current plot.
+    return text + """
+* mismatch switch
+let sample = v(sample)[0]
+set sample = $&sample
+echo "mismatch" > mismatch.txt
+echo "$sample" >> mismatch.txt
+"""
+
+
+def setting_blocks(neuron, block):
+    """Lowest and nominal settings, then the held code in a sample or the whole ladder."""
+    lowest, nominal, *ladder = neuron.settings
+    held = ladder[neuron.held - 1]
+    text = f"\n* {lowest.name}\n" + block(lowest, first=True)
+    text += f"\n* {nominal.name}\n" + block(nominal)
+    text += f"\nif $sample > 0.5\n\n* {held.name}, held\n" + block(held) + "\nelse\n"
+    for setting in ladder:
+        text += f"\n* {setting.name}\n" + block(setting)
+    return text + "\nend\n"
 
 
 def dc_bench(neuron, source):
     text = neuron_header(neuron, "dc transfer of the sigmoid neuron", "dc.sp", "IIN sweep at every gain setting",
                          source)
-    for setting in neuron.settings:
-        text += f"\n* {setting.name}\n" + sweep_lines(setting)
-    return text + ".endc\n.end\n"
+    return text + setting_blocks(neuron, sweep_lines) + ".endc\n.end\n"
 
 
-def noise_bench(neuron, source):
-    text = neuron_header(neuron, "noise and bandwidth of the sigmoid neuron", "noise.sp",
-                         "output noise and bandwidth at the derivative peak", source)
-    for setting in neuron.settings:
-        name = setting.name
-        text += f"""
-* {name}
-{sweep_lines(setting)}
-* Find the peak by index, because the sweep's scale vector is named i-sweep.
-let difference = vout1 - vout2
-let best = 0
-let index = 0
-while index < length(difference)
-  if difference[index] > difference[best]
-    let best = index
+def noise_block(setting, first=False):
+    name = setting.name
+    return f"""{sweep_lines(setting, first)}
+* Take the input where VOUT1 crosses the middle of its swing, the centred
+* difference's peak. The largest D is not used, because a gain difference
+* between the stages can put it on the plateau step at the top.
+let middle = (vout1[0] + vout1[length(vout1) - 1]) / 2
+let index = 1
+while index < length(vout1) - 1
+  if vout1[index] >= middle
+    break
   end
   let index = index + 1
 end
-let peak_input = {INPUT_LOW:g} + best * {INPUT_STEP:g}
-let peak_value = difference[best]
+let share = (middle - vout1[index - 1]) / (vout1[index] - vout1[index - 1])
+let difference = vout1 - vout2
+let peak_input = {INPUT_LOW:g} + (index - 1 + share) * {INPUT_STEP:g}
+let peak_value = difference[index - 1] + share * (difference[index] - difference[index - 1])
 
 * Keep the peak as variables, because each analysis makes a new current plot.
 set peak_input = $&peak_input
@@ -296,7 +319,12 @@ wrdata ac_{name}.txt gain1 gain2
 alter iin dc = 0
 destroy all
 """
-    return text + ".endc\n.end\n"
+
+
+def noise_bench(neuron, source):
+    text = neuron_header(neuron, "noise and bandwidth of the sigmoid neuron", "noise.sp",
+                         "output noise and bandwidth at the derivative peak", source)
+    return text + setting_blocks(neuron, noise_block) + ".endc\n.end\n"
 
 
 def write_benches(neuron, source, out):
@@ -310,4 +338,3 @@ def write_benches(neuron, source, out):
     for path, text in written.items():
         path.write_text(text)
     return list(written)
-

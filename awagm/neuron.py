@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from awagm.design import Device
 from awagm.tables import TABLES, load, lookup
@@ -237,23 +237,39 @@ def logistic(x):
 
 
 def derivative(current, gain, step, swing=1.0):
-    """D = S*(sigma(A*IIN) - sigma(A*IIN - d)), gain A in 1/A."""
+    """D = (S/2)*(sigma(A*IIN + d/2) - sigma(A*IIN - d/2)), gain A in 1/A."""
     x = gain * np.asarray(current, dtype=float)
-    return swing * (logistic(x) - logistic(x - step))
+    return swing / 2 * (logistic(x + step / 2) - logistic(x - step / 2))
 
 
 def derivative_peak(step, swing=1.0):
-    """Peak of D over IIN, reached at A*IIN = d/2: S*(sigma(d/2) - sigma(-d/2)) = S*tanh(d/4)."""
-    return swing * math.tanh(step / 4)
+    """Peak of D over IIN, reached at IIN = 0: (S/2)*tanh(d/4)."""
+    return swing / 2 * math.tanh(step / 4)
 
 
-def shift_error(step, span=20.0, points=8001):
-    """Largest gap between D and k*dsigma/dx, k by least squares without shift, in % of the peak of D."""
+def shape_error(step, span, points=8001):
+    """Largest gap between D and k*dsigma/dx over x = +-span, k by least squares without shift, in % of its peak.
+
+    The mean of the two stages is not a logistic itself, so the slope is
+    that of the logistic fitted to it over the same span.
+    """
     x = np.linspace(-span, span, points)
-    difference = logistic(x) - logistic(x - step)
-    slope = logistic(x) * (1 - logistic(x))
+    mean = 0.5 * (logistic(x + step / 2) + logistic(x - step / 2))
+    difference = 0.5 * (logistic(x + step / 2) - logistic(x - step / 2))
+    gain = fitted_gain(x, mean)
+    slope = logistic(gain * x) * (1 - logistic(gain * x))
     scale = np.dot(difference, slope) / np.dot(slope, slope)
-    return float(100.0 * np.max(np.abs(difference - scale * slope)) / np.max(difference))
+    ideal = scale * slope
+    return float(100.0 * np.max(np.abs(difference - ideal)) / np.max(ideal))
+
+
+def fitted_gain(x, values):
+    """Slope factor of the logistic offset + S*sigma(g*x) that fits values symmetric about x = 0."""
+    def residual(parameters):
+        offset, swing, gain = parameters
+        return offset + swing * logistic(gain * x) - values
+
+    return float(least_squares(residual, [0.0, 1.0, 1.0]).x[2])
 
 
 # ----------------------------------------------------------------------------

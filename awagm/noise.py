@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from awagm import operating, tables
+from awagm import design, operating, tables
 
 # ----------------------------------------------------------------------------
 # Band
@@ -16,6 +16,7 @@ from awagm import operating, tables
 BAND            = (1e3, 1e6)      # Hz, as the noise bench integrates
 POINTS_A_DECADE = 100
 FIXED           = ("VDD", "VSS", "VREF1", "VREF2", "VN", "VP")
+OUTPUTS         = ("VOUT1", "VOUT2")
 
 # Flicker falls as 1/f**ef, with the ef of each flavour's model cards, the
 # same in every bin and corner. The tables hold its density at 1 Hz only.
@@ -34,7 +35,8 @@ GROUPS = {
     "reference":  "pair",
     "load":       "loads",
     "load_ref":   "loads",
-    "mirror":     "mirror",
+    "half":       "legs",
+    "full":       "legs",
     "rab_n":      "R_AB",
     "rab_p":      "R_AB",
 }
@@ -57,7 +59,7 @@ class Source:
     thermal: float      # A^2/Hz
     flicker: float      # A^2/Hz at 1 Hz
     exponent: float     # of f in the flicker density
-    gains: tuple        # A/A, to the output currents of stages 1 and 2
+    gains: tuple        # A/A, to the currents into the loads of VOUT1 and VOUT2
     frequencies: np.ndarray  # Hz
     transfer: np.ndarray     # V/A, to VOUT1 - VOUT2 at each frequency
 
@@ -85,7 +87,7 @@ class Prediction:
 
     @property
     def d_peak(self):
-        return self.swing * math.tanh(self.step / 4)
+        return self.swing / 2 * math.tanh(self.step / 4)
 
     @property
     def variance(self):
@@ -155,8 +157,8 @@ def transimpedances(neuron, cell, frequency, capacitance=None):
 
     # output capacitance
     if capacitance:
-        for stage in operating.STAGES:
-            matrix[index[f"VOUT{stage}"], index[f"VOUT{stage}"]] += 2j * math.pi * frequency * capacitance
+        for output in OUTPUTS:
+            matrix[index[output], index[output]] += 2j * math.pi * frequency * capacitance
 
     # unit sources, each channel's from drain to source
     ends = [(nets[name].drain, nets[name].source) for name in transistors]
@@ -177,9 +179,9 @@ def transimpedances(neuron, cell, frequency, capacitance=None):
 
 
 def peak_input(neuron, corner, load, root=tables.TABLES):
-    """V_B at the peak of sigmoid(x) - sigmoid(x - d), x = d/2, and n*UT."""
+    """V_B at the peak of the centred difference, VREF2, and n*UT."""
     slope = operating.pair_slope(neuron, corner, load, root)
-    return neuron.vref2 + slope * neuron.step / 2, slope
+    return neuron.vref2, slope
 
 
 def predict(neuron, corner, load, setting, capacitance=None, band=BAND, root=tables.TABLES):
@@ -198,13 +200,16 @@ def predict(neuron, corner, load, setting, capacitance=None, band=BAND, root=tab
         voltages = np.broadcast_to(low, (len(grid),) + low.shape)
     difference = voltages[:, index["VOUT1"], :] - voltages[:, index["VOUT2"], :]
 
-    # gains to each stage's output current, into its load and its mirror's gds
-    outputs = [low[index[f"VOUT{stage}"], :].real * (1 / cell.load + cell.points[f"s{stage}_mirror"].gds)
-               for stage in operating.STAGES]
+    # gains to each output's current, into its load and its legs' gds
+    outputs = []
+    for output in OUTPUTS:
+        legs = [f"s{stage}_{name}" for stage, name, _, drain in design.LEGS if drain == output]
+        conductance = 1 / cell.load + sum(cell.points[leg].gds for leg in legs)
+        outputs.append(low[index[output], :].real * conductance)
 
-    # The output mirror copies the input branch alone, so a tail's noise
-    # reaches VOUT with that branch's share, near a half here. The bias diode
-    # and R_AB drive both stages, which are taken without mismatch.
+    # The output legs copy the input branch alone, so a tail's noise reaches
+    # them with that branch's share, near a half here. The bias diode and
+    # R_AB drive both stages, which are taken without mismatch.
     sources = []
     for column, name in enumerate(names):
         if name in cell.points:
@@ -215,7 +220,7 @@ def predict(neuron, corner, load, setting, capacitance=None, band=BAND, root=tab
         gains = tuple(float(output[column]) for output in outputs)
         sources.append(Source(name, *densities, gains, grid, difference[:, column]))
 
-    # swing, with stage 1's whole tail current in its input branch
-    swing = operating.full_output(neuron, cell, 1, root) * cell.load
+    # swing of VOUT2, with stage 2's whole tail current in its input branch
+    swing = operating.full_output(neuron, cell, root) * cell.load
     r_ab = 1 / (cell.points["rab_n"].gds + cell.points["rab_p"].gds)
     return Prediction(cell, slope, neuron.step, r_ab, swing, tuple(sources))

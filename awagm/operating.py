@@ -7,8 +7,8 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
+from awagm import design, tables
 from awagm import kit as kits
-from awagm import tables
 from awagm.neuron import well_bias
 
 # ----------------------------------------------------------------------------
@@ -16,7 +16,7 @@ from awagm.neuron import well_bias
 # ----------------------------------------------------------------------------
 
 HEADROOM   = 0.050     # V, above 2/(gm/ID)
-SWING      = 2.2       # n*UT each side of VREF2
+SWING      = 4.6       # n*UT each side of VREF2, where a branch carries 99 % of its tail
 SETTLED    = 1e-7      # V, last change of the branch nodes
 ITERATIONS = 30
 TOLERANCE  = 1e-9      # V, of each root
@@ -176,17 +176,19 @@ def tail_node(devices, corner, vb, vref, vgs_bias, drains, root=tables.TABLES):
     return root_of(excess, 0.0, min(vb, vref), f"tail node of {tail.name} at {corner}, V_B = {vb:.4f} V")
 
 
-def output_voltage(mirror, corner, vsg, load, vdd, root=tables.TABLES):
-    """VOUT at which the output mirror's current meets the load."""
-    return root_of(lambda vout: vout - load * current(mirror, corner, vsg, vdd - vout, 0.0, root),
-                   0.0, vdd, f"output of {mirror.name} at {corner}")
+def output_voltage(legs, corner, load, vdd, what, root=tables.TABLES):
+    """VOUT at which the output legs' currents, each (device, VSG), meet the load."""
+    def excess(vout):
+        return vout - load * sum(current(leg, corner, vsg, vdd - vout, 0.0, root) for leg, vsg in legs)
+
+    return root_of(excess, 0.0, vdd, f"{what} at {corner}")
 
 
-def full_output(neuron, cell, stage, root=tables.TABLES):
-    """Output current with the stage's whole tail current in its input branch."""
-    load, mirror = device_of(neuron, f"s{stage}_load"), device_of(neuron, f"s{stage}_mirror")
-    vsg = diode_voltage(load, cell.corner, cell.tail(stage), root)
-    vout = output_voltage(mirror, cell.corner, vsg, cell.load, cell.vdd, root)
+def full_output(neuron, cell, root=tables.TABLES):
+    """VOUT2's current with stage 2's whole tail current in its input branch."""
+    load, leg = device_of(neuron, "s2_load"), device_of(neuron, "s2_full")
+    vsg = diode_voltage(load, cell.corner, cell.tail(2), root)
+    vout = output_voltage([(leg, vsg)], cell.corner, cell.load, cell.vdd, "VOUT2", root)
     return vout / cell.load
 
 
@@ -197,8 +199,9 @@ def device_of(neuron, name):
     raise OperatingError(f"the neuron has no device {name!r}")
 
 
-def stage_points(neuron, stage, corner, vb, vgs_bias, load, vdd, root=tables.TABLES):
-    names = ("tail", "input", "reference", "load", "load_ref", "mirror")
+def stage_points(neuron, stage, corner, vb, vgs_bias, vdd, root=tables.TABLES):
+    """Branch nodes and operating points of one stage, its output legs left to the outputs."""
+    names = ("tail", "input", "reference", "load", "load_ref")
     devices = {name: device_of(neuron, f"s{stage}_{name}") for name in names}
     vref = neuron.vref2
 
@@ -218,24 +221,35 @@ def stage_points(neuron, stage, corner, vb, vgs_bias, load, vdd, root=tables.TAB
         raise OperatingError(f"stage {stage} at {corner}: branch nodes did not settle at V_B = {vb:.4f} V")
     node = tail_node(devices, corner, vb, vref, vgs_bias, drains, root)
 
-    # output
-    vsg = vdd - drains[0]
-    vout = output_voltage(devices["mirror"], corner, vsg, load, vdd, root)
-
     # device        VGS               VDS                VSB
     biases = {
         "tail":      (vgs_bias,         node,              0.0),
         "input":     (vb - node,        drains[0] - node,  node),
         "reference": (vref - node,      drains[1] - node,  node),
-        "load":      (vsg,              vsg,               0.0),
+        "load":      (vdd - drains[0],  vdd - drains[0],   0.0),
         "load_ref":  (vdd - drains[1],  vdd - drains[1],   0.0),
-        "mirror":    (vsg,              vdd - vout,        0.0),
     }
     points = {devices[name].name: Point(devices[name].name, devices[name].flavour, *bias,
                                         **point(devices[name], corner, *bias, root))
               for name, bias in biases.items()}
-    nodes = {f"TAIL{stage}": node, f"X{stage}1": drains[0], f"X{stage}2": drains[1], f"VOUT{stage}": vout}
+    nodes = {f"TAIL{stage}": node, f"X{stage}1": drains[0], f"X{stage}2": drains[1]}
     return nodes, points
+
+
+def output_points(neuron, corner, nodes, load, vdd, root=tables.TABLES):
+    """Each output's voltage and the operating points of the legs that drive it."""
+    legs = {}
+    for stage, name, _, output in design.LEGS:
+        leg = device_of(neuron, f"s{stage}_{name}")
+        legs.setdefault(output, []).append((leg, vdd - nodes[f"X{stage}1"]))
+
+    voltages, points = {}, {}
+    for output, driven in legs.items():
+        vout = voltages[output] = output_voltage(driven, corner, load, vdd, output, root)
+        for leg, vsg in driven:
+            bias = (vsg, vdd - vout, 0.0)
+            points[leg.name] = Point(leg.name, leg.flavour, *bias, **point(leg, corner, *bias, root))
+    return voltages, points
 
 
 def rab_points(neuron, setting, corner, vb, vdd, root=tables.TABLES):
@@ -270,11 +284,14 @@ def solve(neuron, corner, vb, load, setting=None, root=tables.TABLES):
                             **point(bias, corner, vgs_bias, vgs_bias, 0.0, root))}
     nodes = {"IBIAS": vgs_bias, "IIN": vb}
 
-    # stages
+    # stages and outputs
     for stage in STAGES:
-        stage_nodes, stage_devices = stage_points(neuron, stage, corner, vb, vgs_bias, load, vdd, root)
+        stage_nodes, stage_devices = stage_points(neuron, stage, corner, vb, vgs_bias, vdd, root)
         nodes.update(stage_nodes)
         points.update(stage_devices)
+    output_nodes, leg_points = output_points(neuron, corner, nodes, load, vdd, root)
+    nodes.update(output_nodes)
+    points.update(leg_points)
 
     # R_AB at a gain setting
     iin = None
@@ -326,10 +343,14 @@ def least(entries):
     return min(entries, key=lambda entry: entry.margin)
 
 
-def margins(cell):
+def margins(cell, neuron):
     """Headroom margin of every transistor of a cell, unjudged."""
+
+    # Leave out diodes, because VDS = VGS holds them in saturation at any
+    # current, while 2/(gm/ID) overstates VDSsat once a branch is nearly off.
+    diodes = {device.name for device in neuron.devices if device.drain == device.gate}
     return [Margin(name, cell.corner, cell.vb, entry.vds, entry.gm_id)
-            for name, entry in cell.points.items() if name not in RESISTIVE]
+            for name, entry in cell.points.items() if name not in RESISTIVE and name not in diodes]
 
 
 def check_headroom(neuron, corners, load, root=tables.TABLES):
@@ -337,5 +358,5 @@ def check_headroom(neuron, corners, load, root=tables.TABLES):
     found = []
     for corner in corners:
         for vb in swing(neuron, corner, load, root):
-            found += margins(solve(neuron, corner, vb, load, root=root))
+            found += margins(solve(neuron, corner, vb, load, root=root), neuron)
     return judge(least(found))

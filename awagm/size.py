@@ -13,7 +13,7 @@ from pathlib import Path
 
 from awagm import design
 from awagm import neuron as equations
-from awagm import noise, operating, spice, tables
+from awagm import junction, noise, operating, spice, tables
 
 OUTPUT  = "build/design/sigmoid_neuron.json"
 PROBE   = 1e-6        # A through the load resistor
@@ -27,6 +27,7 @@ RISE_STEP     = 0.01               # of R_AB, between the ladders tried
 RISE_LIMIT    = 2.0                # of R_AB, the coarsest step tried
 TRAVEL        = 0.5                # V, longest move of one ladder step
 BISECTIONS    = 16                 # of TRAVEL, 8 uV against the 1 mV gate step
+PAIR_SPREAD   = 4                  # fingers, of a pair's total about the sized pair
 TRANSITION    = 0.9                # of the input range, the widest lowest-gain transition
 
 
@@ -176,12 +177,19 @@ def size_stage(stage, where, vdd, root):
 
 
 def size_step(neuron, stage, where):
-    """Stage 2's input fingers, the reference's times exp(-d) rounded."""
+    """Fingers of the wide and narrow sides of both pairs, whose ratio is the root of K."""
     step = _target(neuron, "step", where)
-    reference = stage["reference"]["fingers"]
-    neuron["stage2_input_fingers"] = max(1, round(reference * math.exp(-neuron.pop("step"))))
-    return {"target": step, "fingers": neuron["stage2_input_fingers"],
-            "step": math.log(reference / neuron["stage2_input_fingers"])}
+    total = 2 * stage["reference"]["fingers"]
+
+    # Keep near the sized pair's fingers and take the ratio nearest the step.
+    candidates = [(wide, total_fingers - wide)
+                  for total_fingers in range(total - PAIR_SPREAD, total + PAIR_SPREAD + 1)
+                  for wide in range(total_fingers // 2 + 1, total_fingers)]
+    wide, narrow = min(candidates, key=lambda pair: (abs(2 * math.log(pair[0] / pair[1]) - step),
+                                                     abs(sum(pair) - total)))
+    neuron.pop("step")
+    neuron["wide_fingers"], neuron["narrow_fingers"] = wide, narrow
+    return {"target": step, "wide": wide, "narrow": narrow, "step": 2 * math.log(wide / narrow)}
 
 
 def size_load(resolved, path, kit, corners, root):
@@ -206,7 +214,7 @@ def size_load(resolved, path, kit, corners, root):
         resistance = offset + slope * load["l"]
         neuron = design.load_neuron(path, kit, provisional(resolved))
         cell = operating.solve(neuron, SIZING_CORNER, neuron.vref2, {SIZING_CORNER: resistance}, root=root)
-        full = operating.full_output(neuron, cell, 1, root)
+        full = operating.full_output(neuron, cell, root)
         load["l"] = round((swing / full - offset) / slope / LENGTH_STEP) * LENGTH_STEP
         load["l"] = round(load["l"], 6)
     return {"swing": swing, "length": load["l"], "resistance": offset + slope * load["l"], "full_output": full}
@@ -215,7 +223,9 @@ def size_load(resolved, path, kit, corners, root):
 def provisional(resolved):
     """The design with its nominal setting standing in for the ladder not yet written."""
     data = copy.deepcopy(resolved)
-    data["gain"].setdefault("ladder", [data["gain"]["nominal"]])
+    if "ladder" not in data["gain"]:
+        data["gain"]["ladder"] = [data["gain"]["nominal"]]
+        data["gain"]["held"] = 1
     data["gain"].pop("margin", None)
     return data
 
@@ -312,8 +322,21 @@ def size_ladder(resolved, path, kit, corners, limits, root):
                             f"{RISE_LIMIT:g} a step")
     gain.pop("margin")
     gain["ladder"] = [list(step) for step in steps]
+
+    # Stop where any corner's R_AB junction takes more than its share of IIN.
+    try:
+        shares = junction.shares(design.load_neuron(path, kit, provisional(resolved)), corners, kit)
+        last = junction.last_code(shares)
+    except junction.JunctionError as error:
+        raise SizeError(f"{path} [gain]: {error}") from None
+    if last == 0:
+        raise SizeError(f"{path} [gain]: ladder01 already puts more than {100 * junction.JUNCTION_LIMIT:g} % of IIN "
+                        f"into R_AB's junctions at some corner")
+    gain["ladder"] = gain["ladder"][:last]
+    steps = steps[:last]
     ratios = {corner: [ratio_at(rab, corner, vn, vp, lowest, root)[0] for vn, vp in steps] for corner in corners}
-    return {"target": target, "margin": margin, "rise": rise, "ratios": ratios}
+    return {"target": target, "margin": margin, "rise": rise, "ratios": ratios, "junction_stop": last,
+            "junction_shares": shares}
 
 
 def resolve(data, path, kit, corners, limits, root=tables.TABLES):
@@ -383,6 +406,8 @@ def corner_report(neuron, corner, load, root=tables.TABLES):
         "load":            load[corner],
         "slope":           slope,
         "gain_lowest":     equations.normalised_gain(r_ab, 1 / slope) * 1e-6,
+        "shape_error_pct": equations.shape_error(neuron.step, equations.normalised_gain(r_ab, 1 / slope)
+                                                 * equations.INPUT_RANGE[1]),
         "flatness_lowest": {"above": flat.above, "below": flat.below},
         "swing":           prediction.swing,
         "d_peak":          prediction.d_peak,
@@ -416,7 +441,6 @@ def size(neuron, corners, kit, root=tables.TABLES):
     margin = operating.check_headroom(neuron, corners, load, root)
     report = {
         "step":            neuron.step,
-        "shift_error_pct": equations.shift_error(neuron.step),
         "headroom": {"device": margin.device, "corner": margin.corner, "vb": margin.vb,
                      "vds": margin.vds, "required": margin.required},
         "devices": [{"name": device.name, "flavour": device.flavour, "w": device.width, "l": device.length,
@@ -426,6 +450,8 @@ def size(neuron, corners, kit, root=tables.TABLES):
     }
     corner, width = check_transition(report["corners"])
     report["transition"] = {"corner": corner, "width_ua": width}
+    worst = max(report["corners"], key=lambda name: report["corners"][name]["shape_error_pct"])
+    report["shape_error"] = {"corner": worst, "pct": report["corners"][worst]["shape_error_pct"]}
     return report
 
 

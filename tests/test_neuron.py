@@ -30,28 +30,40 @@ def test_good_case_loads(neuron):
     names = [device.name for device in neuron.devices]
     assert names[:3] == ["rab_n", "rab_p", "bias"]
     assert names.count("bias") == 1
-    assert [device.fingers for device in neuron.devices if device.name.endswith("_input")] == [4, 3]
+    assert [device.fingers for device in neuron.devices if device.name.endswith("_input")] == [5, 3]
+    assert [device.fingers for device in neuron.devices if device.name.endswith("_reference")] == [3, 5]
     assert [setting.name for setting in neuron.settings] == ["lowest", "nominal", "ladder01", "ladder02", "ladder03"]
 
 
-def test_step_is_the_log_of_the_pair_ratio(neuron):
-    assert neuron.step == pytest.approx(math.log(4 / 3))
+def test_step_is_the_log_of_both_pair_ratios(neuron):
+    assert neuron.step == pytest.approx(2 * math.log(5 / 3))
+    assert neuron.held == 2
 
 
 def test_stage_two_sits_on_its_own_nets(neuron):
     nets = {device.name: (device.drain, device.gate, device.source) for device in neuron.devices}
     assert nets["s2_input"] == ("X21", "IIN", "TAIL2")
     assert nets["s2_reference"] == ("X22", "VREF2", "TAIL2")
-    assert nets["s2_mirror"] == ("VOUT2", "X21", "VDD")
     assert nets["s1_tail"] == ("TAIL1", "IBIAS", "VSS")
     assert nets["rab_p"] == ("IIN", "VP", "VREF1")
 
 
+def test_output_legs_centre_vout1(neuron):
+    # VOUT1 takes half of each stage's input branch and VOUT2 the whole of stage 2's.
+    legs = {device.name: (device.drain, device.gate, device.fingers) for device in neuron.devices
+            if device.name.endswith(("_half", "_full", "_mirror"))}
+    assert legs == {"s1_half": ("VOUT1", "X11", 1), "s2_half": ("VOUT1", "X21", 1), "s2_full": ("VOUT2", "X21", 2)}
+
+
 # edit of the good case              replaced by                              error
 BAD_EDITS = (
-    ("stage2_input_fingers = 3",     "stage2_input_fingers = 4",              "must be below the reference's 4"),
-    ("stage2_input_fingers = 3",     "stage2_input_fingers = 5",              "must be below the reference's 4"),
-    ("stage2_input_fingers = 3",     "stage2_input_fingers = 2.5",            "whole number"),
+    ("narrow_fingers       = 3",     "narrow_fingers       = 5",              "must be above narrow_fingers = 5"),
+    ("narrow_fingers       = 3",     "narrow_fingers       = 6",              "must be above narrow_fingers = 6"),
+    ("narrow_fingers       = 3",     "narrow_fingers       = 2.5",            "whole number"),
+    ("wide_fingers         = 5\n",   "",                                      "missing key 'wide_fingers'"),
+    ("held       = 2",               "held       = 4",                        "held = 4 must be at most 3"),
+    ("held       = 2",               "held       = 0",                        "held = 0 must be above 0"),
+    ("held       = 2",               "",                                      "missing key 'held'"),
     ("vref2                = 0.8",   "vref2                = 1.9",            "at most 1.8"),
     ("vref1                = 0.8",   "vref1                = 0.8\nvref3 = 1", "unknown key 'vref3'"),
     ('model      = "res_xhigh_po_0p69"', 'model      = "res_nokit"',           "no resistor 'res_nokit'"),
@@ -125,12 +137,25 @@ def test_loads_are_poly_resistors_to_ground(neuron, kit):
 
 
 def test_dc_bench_sweeps_every_setting_in_order(neuron):
+    # A sample sweeps the held code, a corner run every ladder step.
     text = netlist.dc_bench(neuron, "neuron_good.toml")
+    order = ["lowest", "nominal", "ladder02", "ladder01", "ladder02", "ladder03"]
     written = re.findall(r"^wrdata dc_(\w+)\.txt vout1 vout2 isupply$", text, flags=re.M)
-    assert written == [setting.name for setting in neuron.settings]
+    assert written == order
+    settings = {setting.name: setting for setting in neuron.settings}
     gates = re.findall(r"^alter vn dc = (\S+)\nalter vp dc = (\S+)$", text, flags=re.M)
-    assert [(float(vn), float(vp)) for vn, vp in gates] == [(setting.vn, setting.vp) for setting in neuron.settings]
-    assert text.count("dc iin -5e-06 5e-06 5e-08") == len(neuron.settings)
+    assert [(float(vn), float(vp)) for vn, vp in gates] == [(settings[name].vn, settings[name].vp) for name in order]
+    assert text.count("dc iin -5e-06 5e-06 5e-08") == len(order)
+
+
+def test_samples_take_the_held_branch(neuron):
+    text = netlist.dc_bench(neuron, "neuron_good.toml")
+    assert "vsample sample  0        {mc_mm_switch}" in text
+    branch = text[text.index("if $sample > 0.5"):]
+    held, whole = branch.split("\nelse\n")
+    assert re.findall(r"wrdata dc_(\w+)\.txt", held) == ["ladder02"]
+    assert re.findall(r"wrdata dc_(\w+)\.txt", whole) == ["ladder01", "ladder02", "ladder03"]
+    assert text.index('echo "mismatch" > mismatch.txt') < text.index("wrdata dc_nominal.txt")
 
 
 def test_benches_write_the_columns_the_measurement_reads(neuron):
@@ -143,9 +168,11 @@ def test_benches_write_the_columns_the_measurement_reads(neuron):
 
 
 def test_noise_bench_runs_every_setting(neuron):
+    # lowest, nominal, the held code of a sample, then the ladder of a corner run
     text = netlist.noise_bench(neuron, "neuron_good.toml")
-    assert len(re.findall(r"^noise v\(vout1,vout2\) iin dec 20 1k 1meg$", text, flags=re.M)) == len(neuron.settings)
-    assert len(re.findall(r"^ac dec 20 1k 1g$", text, flags=re.M)) == len(neuron.settings)
+    runs = 3 + len(neuron.settings) - 2
+    assert len(re.findall(r"^noise v\(vout1,vout2\) iin dec 20 1k 1meg$", text, flags=re.M)) == runs
+    assert len(re.findall(r"^ac dec 20 1k 1g$", text, flags=re.M)) == runs
 
 
 # ----------------------------------------------------------------------------

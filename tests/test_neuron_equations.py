@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from awagm import design, neuron, tables
+from awagm import design, measure, neuron, tables
 from awagm import kit as kits
 from conftest import printed_values
 
@@ -296,30 +296,37 @@ def test_spread_picks_greatest_and_least(resistances, centre, above, below):
 
 @pytest.mark.parametrize("step", [0.05, 0.2, 1.0, 3.0])
 def test_derivative_peak_matches_two_logistics(step):
+    # VOUT1 is the mean of both stages and VOUT2 stage 2 alone.
     gain, swing = 8.1e5, 1.3
-    x = np.linspace(-2.0, step + 2.0, 400001)
-    values = swing * (1 / (1 + np.exp(-x)) - 1 / (1 + np.exp(-(x - step))))
+    x = np.linspace(-step - 2.0, step + 2.0, 400001)
+    first, second = 1 / (1 + np.exp(-(x + step / 2))), 1 / (1 + np.exp(-(x - step / 2)))
+    values = swing * ((first + second) / 2 - second)
     assert neuron.derivative_peak(step, swing) == pytest.approx(values.max(), rel=1e-6)
-    assert neuron.derivative(step / 2 / gain, gain, step, swing) == pytest.approx(values.max(), rel=1e-6)
-    assert x[values.argmax()] == pytest.approx(step / 2, abs=1e-4)
+    assert neuron.derivative(0.0, gain, step, swing) == pytest.approx(values.max(), rel=1e-6)
+    assert x[values.argmax()] == pytest.approx(0.0, abs=1e-4)
 
 
-def test_shift_error_against_direct_fit():
-    step = 0.2
-    x = np.linspace(-30.0, 30.0, 12001)
-    difference = 1 / (1 + np.exp(-x)) - 1 / (1 + np.exp(-(x - step)))
-    slope = np.exp(-x) / (1 + np.exp(-x)) ** 2
+def test_shape_error_against_direct_fit():
+    # The slope is that of a four-parameter logistic fitted to the mean, as the bench fits VOUT1.
+    step, span = 1.0, 3.5
+    x = np.linspace(-span, span, 4001)
+    first, second = 1 / (1 + np.exp(-(x + step / 2))), 1 / (1 + np.exp(-(x - step / 2)))
+    fit = measure.fit_sigmoid(x, (first + second) / 2)
+    slope = measure.slope(fit, x)
+    difference = (first - second) / 2
     (scale,), *_ = np.linalg.lstsq(slope[:, None], difference, rcond=None)
-    direct = 100 * np.abs(difference - scale * slope).max() / difference.max()
-    assert neuron.shift_error(step) == pytest.approx(direct, rel=0.01)
+    direct = 100 * np.abs(difference - scale * slope).max() / (scale * slope).max()
+    assert neuron.shape_error(step, span) == pytest.approx(direct, rel=0.01)
 
-    # For small d, D = d*sigma'(x - d/2) leaves (d^2/2)*sigma'' after the fit;
-    # over the peak d/4 that is 2d*max|sigma''| = d/(3*sqrt(3)), 19.2 d %.
-    assert neuron.shift_error(0.01) == pytest.approx(100 * 0.01 / (3 * math.sqrt(3)), rel=0.01)
+
+@pytest.mark.parametrize("step, low, high", [(1.0, 1.9, 2.5), (1.2, 2.8, 3.6), (1.5, 4.5, 5.8)])
+def test_shape_error_at_the_lowest_gains_spans(step, low, high):
+    # The lowest gain's sweep spans +-3.0 to +-4.1 n*UT over the corners.
+    assert low < neuron.shape_error(step, 4.1) < neuron.shape_error(step, 3.0) < high
 
 
 def test_step_and_gain_from_the_pair(cell):
-    ratio = 16 / 13
+    ratio = (cell.wide_fingers / cell.narrow_fingers) ** 2
     step, shift = neuron.pair_step(PAIR, ratio)
     assert step == pytest.approx(cell.step)
     assert shift == pytest.approx(math.log(ratio) / PAIR)

@@ -72,14 +72,16 @@ def test_spectrum_ends_follow_the_bench(lowest, bench):
         assert abs(decibels(at / measured[index])) < 1.0, f"{frequency[index]:g} Hz"
 
 
-def test_peak_sits_a_little_above_vref2(lowest, neuron):
-    assert lowest.cell.vb - neuron.vref2 == pytest.approx(lowest.slope * math.log(16 / 13) / 2, rel=1e-9)
-    assert 0 < lowest.iin < 0.5e-6
-    assert lowest.d_peak == pytest.approx(lowest.swing * math.tanh(math.log(16 / 13) / 4), rel=1e-12)
+def test_peak_sits_at_vref2(lowest, neuron, bench):
+    # The centred difference peaks where both stages are equally far from balance.
+    assert lowest.cell.vb == neuron.vref2
+    assert abs(lowest.iin) < 0.1e-6 and abs(bench["iin"]) < 0.1e-6
+    step = 2 * math.log(20 / 12)
+    assert lowest.d_peak == pytest.approx(lowest.swing / 2 * math.tanh(step / 4), rel=1e-12)
 
 
 def test_groups_add_up_to_the_total(lowest):
-    groups = ("pair", "loads", "mirror", "tail", "bias", "R_AB", "resistors")
+    groups = ("pair", "loads", "legs", "tail", "bias", "R_AB", "resistors")
     assert sum(lowest.group(name) for name in groups) == pytest.approx(lowest.variance, rel=1e-12)
     with pytest.raises(noise.NoiseError, match="no noise source in group 'cascode'"):
         lowest.group("cascode")
@@ -97,23 +99,22 @@ def test_pair_thermal_noise_is_near_shot_noise(lowest):
     assert 1.0 < entry.thermal / (2 * tables.CHARGE * entry.id) < 2.5
 
 
-@pytest.mark.parametrize("stage", operating.STAGES)
-def test_tail_reaches_the_output_by_its_branch_share(lowest, stage):
-    # A tail current step splits as the sources' conductances, and the output
-    # mirror copies the input branch's share.
+@pytest.mark.parametrize("stage, legs", [(1, ("s1_half", None)), (2, ("s2_half", "s2_full"))])
+def test_tail_reaches_the_outputs_by_its_branch_share(lowest, stage, legs):
+    # A tail current step splits as the sources' conductances, and each
+    # output leg copies the input branch's share into its output.
     points = lowest.cell.points
-    pair_input, reference, tail, load, mirror = (points[f"s{stage}_{name}"] for name in
-                                                 ("input", "reference", "tail", "load", "mirror"))
+    pair_input, reference, tail, load = (points[f"s{stage}_{name}"] for name in ("input", "reference", "tail", "load"))
     share = (pair_input.gm + pair_input.gmb) / (pair_input.gm + pair_input.gmb + reference.gm + reference.gmb
                                                 + tail.gds)
-    copy = mirror.gm / (load.gm + load.gds)
     source = next(source for source in lowest.sources if source.name == f"s{stage}_tail")
-    assert source.gains[stage - 1] == pytest.approx(share * copy, rel=0.01)
-    assert abs(source.gains[2 - stage]) < 1e-9
+    for gain, leg in zip(source.gains, legs):
+        copy = points[leg].gm / (load.gm + load.gds) if leg else 0.0
+        assert gain == pytest.approx(share * copy, rel=0.01, abs=1e-9)
 
 
 def test_rab_noise_cancels_at_the_peak(lowest):
-    # Both stages have the same slope at x = d/2, so node B's noise leaves the difference.
+    # Both stages have the same slope at VREF2, so node B's noise leaves the difference.
     for name in ("rab_n", "rab_p"):
         source = next(source for source in lowest.sources if source.name == name)
         single = abs(source.gains[0]) * LOAD
@@ -124,7 +125,7 @@ def test_output_capacitance_makes_one_pole(built, neuron, lowest):
     capacitance = 1e-12
     poled = noise.predict(neuron, "tt", LOAD, neuron.settings[0], capacitance=capacitance, root=built)
     source = next(source for source in poled.sources if source.name == "load1")
-    impedance = 1 / (1 / LOAD + poled.cell.points["s1_mirror"].gds)
+    impedance = 1 / (1 / LOAD + poled.cell.points["s1_half"].gds + poled.cell.points["s2_half"].gds)
     pole = 1 / (2 * math.pi * impedance * capacitance)
     expected = impedance / np.sqrt(1 + (source.frequencies / pole) ** 2)
     assert np.abs(source.transfer) == pytest.approx(expected, rel=1e-6)

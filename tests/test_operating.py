@@ -57,23 +57,45 @@ def test_pair_shares_the_tail_current(ends):
             assert cell.points[f"s{stage}_tail"].vds == cell.nodes[f"TAIL{stage}"]
 
 
-def test_pair_balances_at_vref2(ends):
-    balance = ends[1]
-    assert balance.points["s1_input"].id == pytest.approx(balance.points["s1_reference"].id, rel=1e-6)
+def test_pairs_are_ratioed_in_opposite_senses(ends):
+    # At VREF2 each pair splits its tail near its 20:12 width ratio in weak
+    # inversion, stage 1 toward its input and stage 2 toward its reference.
+    middle = ends[1].points
+    assert middle["s1_input"].id / middle["s1_reference"].id == pytest.approx(20 / 12, rel=0.05)
+    assert middle["s2_reference"].id / middle["s2_input"].id == pytest.approx(20 / 12, rel=0.05)
+    assert middle["s1_input"].id == pytest.approx(middle["s2_reference"].id, rel=1e-3)
 
-    # stage 2's input has 13 fingers against 16, so it carries less there
-    assert balance.points["s2_input"].id < balance.points["s2_reference"].id
 
-
-def test_loads_and_output_are_consistent(ends):
+def test_loads_and_outputs_are_consistent(ends):
     for cell in ends:
         for stage in operating.STAGES:
-            load, mirror = cell.points[f"s{stage}_load"], cell.points[f"s{stage}_mirror"]
+            load = cell.points[f"s{stage}_load"]
             assert load.id == pytest.approx(cell.points[f"s{stage}_input"].id, rel=1e-6)
             assert cell.nodes[f"X{stage}1"] == pytest.approx(cell.vdd - load.vgs, abs=1e-6)
-            assert mirror.vgs == load.vgs
-            assert cell.nodes[f"VOUT{stage}"] == pytest.approx(mirror.id * LOAD, rel=1e-6)
-            assert mirror.vds == pytest.approx(cell.vdd - cell.nodes[f"VOUT{stage}"], abs=1e-9)
+        legs = {name: cell.points[name] for name in ("s1_half", "s2_half", "s2_full")}
+        for name, leg in legs.items():
+            assert leg.vgs == cell.points[f"{name[:2]}_load"].vgs
+        assert cell.nodes["VOUT1"] == pytest.approx((legs["s1_half"].id + legs["s2_half"].id) * LOAD, rel=1e-6)
+        assert cell.nodes["VOUT2"] == pytest.approx(legs["s2_full"].id * LOAD, rel=1e-6)
+        assert legs["s2_full"].vds == pytest.approx(cell.vdd - cell.nodes["VOUT2"], abs=1e-9)
+        assert legs["s1_half"].vds == pytest.approx(cell.vdd - cell.nodes["VOUT1"], abs=1e-9)
+
+
+def test_vout1_is_the_mean_of_both_stages(ends):
+    # Half legs of half the fingers copy half of each input branch, taken at
+    # VREF2, where both branches carry a good part of their tails. A leg's
+    # VDS of about 1.3 V against the diode's 0.65 V lifts its copy by 5 %.
+    points = ends[1].points
+    for stage in operating.STAGES:
+        assert points[f"s{stage}_half"].id == pytest.approx(0.5 * points[f"s{stage}_load"].id, rel=0.1)
+    assert points["s2_half"].id / points["s2_full"].id == pytest.approx(0.5, rel=0.05)
+
+
+def test_diodes_are_left_out_of_the_headroom(ends, neuron):
+    judged = {entry.device for entry in operating.margins(ends[0], neuron)}
+    assert {"s1_load", "s1_load_ref", "s2_load", "s2_load_ref", "bias"}.isdisjoint(judged)
+    assert {"s1_tail", "s1_input", "s1_half", "s2_full", "rab_n"} & judged == {"s1_tail", "s1_input", "s1_half",
+                                                                             "s2_full"}
 
 
 def test_output_rises_over_the_swing(ends):
@@ -142,7 +164,7 @@ def test_cell_at_ss_cold_clears_with_the_tail_tightest(built, neuron):
 def test_cell_short_of_a_wider_headroom_fails(built, neuron, monkeypatch):
     monkeypatch.setattr(operating, "HEADROOM", 0.100)
     with pytest.raises(operating.OperatingError,
-                       match=r"s\d_tail at ss_cold, V_B = 0\.7\d+ V: VDS = \d+\.\d mV, needs \d+\.\d mV"):
+                       match=r"s\d_tail at ss_cold, V_B = 0\.6\d+ V: VDS = \d+\.\d mV, needs \d+\.\d mV"):
         operating.check_headroom(neuron, ["ss_cold"], LOAD, built)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from awagm import design, size, tables
+from awagm import design, junction, size, tables
 from awagm import neuron as equations
 from conftest import printed_values, require_tables
 
@@ -104,12 +104,17 @@ def test_bias_gm_id_against_ngspice(resolved, raw, kit_module, tmp_path):
 
 
 def test_step_is_the_nearest_ratio(resolved):
+    # Both pairs take the wide and narrow fingers, so d = 2 ln(wide/narrow).
     data, found = resolved
-    reference = data["stage"]["reference"]["fingers"]
-    fingers = data["neuron"]["stage2_input_fingers"]
+    total = 2 * data["stage"]["reference"]["fingers"]
+    wide, narrow = data["neuron"]["wide_fingers"], data["neuron"]["narrow_fingers"]
     step = found["step"]["target"]
-    assert abs(math.log(reference / fingers) - step) <= abs(math.log(reference / (fingers + 1)) - step)
-    assert abs(math.log(reference / fingers) - step) <= abs(math.log(reference / (fingers - 1)) - step)
+    error = abs(2 * math.log(wide / narrow) - step)
+    assert abs(wide + narrow - total) <= size.PAIR_SPREAD
+    for other_wide in range(1, total + size.PAIR_SPREAD + 1):
+        for other_narrow in range(1, other_wide):
+            if abs(other_wide + other_narrow - total) <= size.PAIR_SPREAD:
+                assert error <= abs(2 * math.log(other_wide / other_narrow) - step) + 1e-12
 
 
 # ----------------------------------------------------------------------------
@@ -169,6 +174,44 @@ def test_direction_takes_the_least_overdrives_in_either_order(overdrives):
 def test_direction_without_overdrive_fails():
     with pytest.raises(size.SizeError, match="no ladder direction"):
         size.path_direction([(0.3, 0.1), (0.2, 0.0)])
+
+
+def test_ladder_stops_below_a_junction_taking_over_one_percent(raw, kit_module, corners, monkeypatch):
+    # ss_cold's junction passes 1 % of IIN at ladder05, so the ladder ends at ladder04.
+    def shares(neuron, corners, kit, settings=None):
+        table = {corner: {setting.name: 1e-4 for setting in neuron.settings} for corner in corners}
+        table["ss_cold"]["ladder05"] = 0.0101
+        return table
+
+    monkeypatch.setattr(junction, "shares", shares)
+    path, data = raw
+    data = copy.deepcopy(data)
+    data["gain"]["held"] = 3
+    resolved, found = size.resolve(data, path, kit_module, corners, tables.read_limits(LIMITS))
+    assert len(resolved["gain"]["ladder"]) == found["ladder"]["junction_stop"] == 4
+    assert all(len(ratios) == 4 for ratios in found["ladder"]["ratios"].values())
+
+
+def test_ladder_keeps_a_junction_at_one_percent(raw, kit_module, corners, monkeypatch):
+    def shares(neuron, corners, kit, settings=None):
+        table = {corner: {setting.name: 1e-4 for setting in neuron.settings} for corner in corners}
+        table["ff_hot"]["ladder05"] = 0.0099
+        return table
+
+    monkeypatch.setattr(junction, "shares", shares)
+    path, data = raw
+    resolved, found = size.resolve(copy.deepcopy(data), path, kit_module, corners, tables.read_limits(LIMITS))
+    assert found["ladder"]["junction_stop"] == len(resolved["gain"]["ladder"]) > 4
+
+
+def test_junction_over_the_limit_at_ladder01_fails(raw, kit_module, corners, monkeypatch):
+    def shares(neuron, corners, kit, settings=None):
+        table = {corner: {setting.name: 1e-4 for setting in neuron.settings} for corner in corners}
+        table["tt"]["ladder01"] = 0.02
+        return table
+
+    monkeypatch.setattr(junction, "shares", shares)
+    fails(raw, kit_module, corners, lambda data: None, size.SizeError, "ladder01 already puts more than 1 %")
 
 
 def test_unreachable_ratio_fails(raw, kit_module, corners):

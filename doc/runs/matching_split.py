@@ -19,12 +19,16 @@ SIZING  = Path("build/design/sigmoid_neuron.json")
 SHIFT   = 1e-3       # V on one device's gate, or a part of one resistor
 SWEEP   = "dc iin -5e-06 5e-06 5e-08"
 
+# Transistors move the step at the top by their gate, resistors by their
+# length, so the two parts are summed apart.
+RESISTORS = ("output load",)
+
 # group            devices of both stages
 GROUPS = {
     "tail":          ("s1_tail", "s2_tail"),
     "pair":          ("s1_input", "s1_reference", "s2_input", "s2_reference"),
     "load":          ("s1_load", "s1_load_ref", "s2_load", "s2_load_ref"),
-    "output mirror": ("s1_mirror", "s2_mirror"),
+    "output legs":   ("s1_half", "s2_half", "s2_full"),
     "output load":   ("load1", "load2"),
 }
 
@@ -64,8 +68,16 @@ def shifted_netlist(netlist, devices):
     return "\n".join(lines) + "\n"
 
 
-def deck(models, subcircuit, devices):
-    """One ngspice process: the nominal sweep, then one sweep a shifted device."""
+def sweeps(name, lowest, held):
+    """The lowest gain for the offset, then the held code for the step at the top."""
+    return [f"alter vn dc = {lowest[0]:g}", f"alter vp dc = {lowest[1]:g}", SWEEP,
+            f"wrdata {name}_lowest.txt v(vout1) v(vout2)",
+            f"alter vn dc = {held[0]:g}", f"alter vp dc = {held[1]:g}", SWEEP,
+            f"wrdata {name}_held.txt v(vout1) v(vout2)"]
+
+
+def deck(models, subcircuit, devices, lowest, held):
+    """One ngspice process: the nominal sweeps, then those of each shifted device."""
     lines = [
         "* matching split",
         f'.lib "{models}" tt',
@@ -79,25 +91,33 @@ def deck(models, subcircuit, devices):
         "xdut vdd 0 iin vref1 vn vp vref2 ibias vout1 vout2 sigmoid_neuron",
         ".option noopiter",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        SWEEP, "wrdata nominal.txt v(vout1) v(vout2)",
+        *sweeps("nominal", lowest, held),
     ]
+
+    # A reset restores the gate sources too, so every sweep sets them again.
     for name in devices:
-        lines += [f"alterparam shift_{name}={SHIFT:g}", "reset", SWEEP, f"wrdata {name}.txt v(vout1) v(vout2)",
+        lines += [f"alterparam shift_{name}={SHIFT:g}", "reset", *sweeps(name, lowest, held),
                   f"alterparam shift_{name}=0", "reset"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def difference(path, step):
+def read(path):
     try:
         data = spice.read_wrdata(path, ("i-sweep", "v(vout1)", "v(vout2)"))
     except spice.SpiceError as error:
         sys.exit(f"matching_split.py: {error}")
-    current = data[:, 0] * 1e6
-    first, second = measure.fit_sigmoid(current, data[:, 1]), measure.fit_sigmoid(current, data[:, 2])
-    offset, gain = measure.stage_difference(first, second, step)
-    if offset == measure.SHIFT_FAILED:
-        sys.exit(f"matching_split.py: a fit of {path.name} failed")
-    return offset, gain, (first.gain + second.gain) / 2
+    return measure.Sweep(data[:, 0] * 1e6, data[:, 1], data[:, 2], np.ones(len(data)))
+
+
+def difference(folder, name, step):
+    """Offset between the stages at the lowest gain, step at the top at the held code, and A."""
+    lowest = read(folder / f"{name}_lowest.txt")
+    first, second = (measure.fit_sigmoid(lowest.current, vout) for vout in (lowest.vout1, lowest.vout2))
+    offset = measure.stage_offset(first, second, step)
+    top, _ = measure.stage_gain(read(folder / f"{name}_held.txt"))
+    if offset == measure.SHIFT_FAILED or top == measure.FAILED:
+        sys.exit(f"matching_split.py: a fit or span of {name} failed")
+    return offset, top, second.gain
 
 
 def sigma(name, line, coefficients):
@@ -120,6 +140,8 @@ def main():
     kits = kit.load()
     sizing = json.loads(SIZING.read_text())
     step, slope = sizing["step"], sizing["corners"]["tt"]["slope"]
+    gain = sizing["design"]["gain"]
+    lowest, held = gain["lowest"], gain["ladder"][gain["held"] - 1]
     found = instances(NETLIST)
     devices = [name for group in GROUPS.values() for name in group]
     missing = [name for name in devices if name not in found]
@@ -129,19 +151,21 @@ def main():
 
     # Keep the folder of a failed run, so that the log its error names is there to read.
     folder = Path(tempfile.mkdtemp(prefix="matching_split_"))
-    outputs = ["nominal.txt"] + [f"{name}.txt" for name in devices]
+    outputs = [f"{name}_{end}.txt" for name in ["nominal"] + devices for end in ("lowest", "held")]
     try:
-        spice.run(folder / "split.sp", deck(kits.models, shifted_netlist(NETLIST, set(devices)), devices), outputs)
+        spice.run(folder / "split.sp", deck(kits.models, shifted_netlist(NETLIST, set(devices)), devices,
+                                            lowest, held), outputs)
     except spice.SpiceError as error:
         sys.exit(f"matching_split.py: {error}")
-    nominal = difference(folder / "nominal.txt", step)
-    shifted = {name: difference(folder / f"{name}.txt", step) for name in devices}
+    nominal = difference(folder, "nominal", step)
+    shifted = {name: difference(folder, name, step) for name in devices}
     shutil.rmtree(folder)
 
     # Each device's fingers draw apart, so its own sigma is the finger's over
     # the square root of the finger count, and devices add in power.
-    millivolts = nominal[2] * slope * 1e3
-    print(f"{'device':<14} {'fingers':>7} {'sigma':>9} {'offset/unit':>12} {'gain/unit':>10}")
+    millivolts = slope * 1e3 * nominal[2]
+    print(f"held code ladder{gain['held']:02d}, VN {held[0]:g} V, VP {held[1]:g} V")
+    print(f"{'device':<14} {'fingers':>7} {'sigma':>9} {'offset/unit':>12} {'step/unit':>10}")
     totals = {}
     for group, names in GROUPS.items():
         power = [0.0, 0.0]
@@ -149,18 +173,20 @@ def main():
             fingers = len(found[name])
             spread = sigma(name, found[name][0], coefficients) / math.sqrt(fingers)
             offset = (shifted[name][0] - nominal[0]) / SHIFT * millivolts
-            gain = (shifted[name][1] - nominal[1]) / SHIFT
+            top = (shifted[name][1] - nominal[1]) / SHIFT
             power[0] += (offset * spread) ** 2
-            power[1] += (gain * spread) ** 2
-            print(f"{name:<14} {fingers:7d} {spread:9.3g} {offset:12.4g} {gain:10.4g}")
+            power[1] += (top * spread) ** 2
+            print(f"{name:<14} {fingers:7d} {spread:9.3g} {offset:12.4g} {top:10.4g}")
         totals[group] = [math.sqrt(value) for value in power]
 
-    print(f"\n{'group':<14} {'offset (mV)':>12} {'gain (%)':>9}   1 sigma")
-    for group, (offset, gain) in totals.items():
-        print(f"{group:<14} {offset:12.3f} {gain:9.3f}")
-    print(f"{'total':<14} {math.sqrt(sum(value[0] ** 2 for value in totals.values())):12.3f} "
-          f"{math.sqrt(sum(value[1] ** 2 for value in totals.values())):9.3f}")
-    print(f"nominal: offset {nominal[0] * millivolts:.3f} mV, gain {nominal[1]:.3f} %, "
+    print(f"\n{'group':<14} {'offset (mV)':>12} {'step (%)':>9}   1 sigma")
+    for group, (offset, top) in totals.items():
+        print(f"{group:<14} {offset:12.3f} {top:9.3f}")
+    for part, groups in (("transistors", [name for name in GROUPS if name not in RESISTORS]),
+                         ("resistors", list(RESISTORS)), ("total", list(GROUPS))):
+        print(f"{part:<14} {math.sqrt(sum(totals[name][0] ** 2 for name in groups)):12.3f} "
+              f"{math.sqrt(sum(totals[name][1] ** 2 for name in groups)):9.3f}")
+    print(f"nominal: offset {nominal[0] * millivolts:.3f} mV, step {nominal[1]:.3f} %, "
           f"{millivolts:.2f} mV a uA of offset")
 
 

@@ -70,8 +70,9 @@ reason  = "matched to the load it mirrors"
 [neuron]
 vref1                = 0.80     # V, node A of R_AB
 vref2                = 0.80     # V, reference of both stages
-stage2_input_fingers = 13
-reason               = "13 input fingers against 16 reference fingers make K = 1.23 and d = ln K = 0.21, the first cut's step"
+wide_fingers         = 20
+narrow_fingers       = 12
+reason               = "the first cut's 32 pair fingers split 20 to 12, so that K = (20/12)^2 = 2.78 and d = ln K = 1.02"
 
 # R_AB, one finger of the tables' width each
 [neuron.rab_n]
@@ -116,4 +117,5 @@ ladder  = [
     [1.470, 0.330],
     [1.440, 0.360],
 ]
+held    = 10
 reason  = "30 mV steps of both gates toward mid-rail reach four times the lowest R_AB at every corner, ff_hot last near 0.33 V of travel, in 12 sweeps that fit the CI budget"

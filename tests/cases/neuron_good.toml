@@ -53,7 +53,8 @@ fingers    = 2
 [neuron]
 vref1                = 0.8
 vref2                = 0.8
-stage2_input_fingers = 3
+wide_fingers         = 5
+narrow_fingers       = 3
 
 [neuron.rab_n]
 flavour    = "nfet_01v8_lvt"
@@ -75,3 +76,4 @@ l          = 50.0
 lowest     = [1.8, 0.0]
 nominal    = [1.7, 0.1]
 ladder     = [[1.75, 0.05], [1.70, 0.10], [1.65, 0.15]]
+held       = 2
