@@ -97,6 +97,7 @@ def main():
     parser = argparse.ArgumentParser(description="whole cell at one step d over corners and mismatch")
     parser.add_argument("step", type=float, help="target d of the design file")
     parser.add_argument("folder", type=Path, help="folder of the copy, emptied first")
+    parser.add_argument("--cores", type=int, default=2, help="cores of the sign-off runs")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
 
@@ -109,8 +110,8 @@ def main():
     size(folder)
 
     # The sim exits non-zero on a missed row, which these runs expect.
-    run(f"signoff sim signoff/sigmoid_neuron.toml dc noise --samples {SAMPLES} --out build/study", folder,
-        check=False)
+    run(f"signoff sim signoff/sigmoid_neuron.toml dc noise -j {arguments.cores} --samples {SAMPLES} "
+        "--out build/study", folder, check=False)
     split = run("build/venv/bin/python doc/runs/matching_split.py", folder).stdout
     print(json.dumps(summary(folder, arguments.step), indent=1))
     print(split)
