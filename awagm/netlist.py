@@ -189,9 +189,11 @@ print ratio_bottom ratio_top droop_pct
 # Benches of the whole cell
 # ----------------------------------------------------------------------------
 
-INPUT_LOW  = -5e-6      # A
-INPUT_HIGH = 5e-6       # A
-INPUT_STEP = 5e-8       # A
+INPUT_LOW    = -5e-6      # A
+INPUT_HIGH   = 5e-6       # A
+INPUT_STEP   = 5e-8       # A
+INPUT_POINTS = 201
+RAMP_STEP    = 1e6        # s, simulated time a sweep step
 
 
 def neuron_header(neuron, title, name, description, source):
@@ -210,7 +212,11 @@ vref2   vref2   0        {neuron.vref2:g}
 vn      vn      0        {first.vn:g}
 vp      vp      0        {first.vp:g}
 ibias   vdd     ibias    {neuron.stage.ibias:g}
-iin     0       iin      dc 0 ac 1
+
+* IIN ramps through the sweep's points, one a ramp step, for the transient
+* that stands in for each dc sweep.
+iin     0       iin      dc 0 ac 1 pwl(
+{ramp_points()})
 
 * Read the kit's mismatch switch onto a node, because a mismatch sample is
 * measured at the gain codes held from tt and a corner run searches them.
@@ -218,7 +224,7 @@ vsample sample  0        {{mc_mm_switch}}
 
 * Clamp the outputs a diode drop beyond the rails, because the load
 * resistor's voltage term turns its resistance negative some hundred volts
-* out, and gmin stepping can land a sweep point on that branch.
+* out, and gmin stepping can land a cold start on that branch.
 dlow1   0       vout1    clamp
 dhigh1  vout1   vdd      clamp
 dlow2   0       vout2    clamp
@@ -228,9 +234,8 @@ dhigh2  vout2   vdd      clamp
 * device under test
 xdut vdd 0 iin vref1 vn vp vref2 ibias vout1 vout2 sigmoid_neuron
 
-* Go straight to gmin stepping at each sweep point, because in the kit's
-* HSPICE mode Newton from the last point fails at most points once R_AB's
-* devices sit near VDS = 0, and its iterations only cost time.
+* Go straight to gmin stepping at a cold start, because in the kit's HSPICE
+* mode its Newton iterations from the junction guess fail at most inputs.
 .option noopiter
 
 .control
@@ -240,10 +245,30 @@ set wr_vecnames
 """
 
 
+def ramp_points():
+    """Time and current of each corner of the IIN ramp, four to a line."""
+    pairs = [f"{step * RAMP_STEP:g} {round(INPUT_LOW / INPUT_STEP + step) * INPUT_STEP:.6g}"
+             for step in range(INPUT_POINTS)]
+    lines = ["+ " + "  ".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4)]
+    return "\n".join(lines) + ")"
+
+
 def sweep_lines(setting, first=False):
+    # In the kit's HSPICE mode a dc sweep solves every point from a cold
+    # start, and gmin stepping now and then lands on a false solution with
+    # the load resistor's inner nodes some hundred volts out. A transient on
+    # a ramp of one step per RAMP_STEP seconds starts each point from the
+    # one before instead, and its capacitor currents stay below 1e-19 A.
+    # Tight tolerances and no truncation control hold each point to the dc
+    # solution, and the defaults return for the analyses that follow.
     text = f"""alter vn dc = {setting.vn:g}
 alter vp dc = {setting.vp:g}
-dc iin {INPUT_LOW:g} {INPUT_HIGH:g} {INPUT_STEP:g}
+option reltol=1e-7 vntol=1e-11 abstol=1e-17 trtol=1e12
+tran {RAMP_STEP:g} {RAMP_STEP * (INPUT_POINTS - 1):g} 0 {RAMP_STEP:g}
+linearize
+compose i-sweep start={INPUT_LOW:g} stop={INPUT_HIGH:g} step={INPUT_STEP:g}
+setscale i-sweep
+option reltol=0.001 vntol=1e-06 abstol=1e-12 trtol=7
 let vout1   = v(vout1)
 let vout2   = v(vout2)
 let isupply = -i(vdd)
@@ -303,6 +328,10 @@ let peak_value = difference[index - 1] + share * (difference[index] - difference
 set peak_input = $&peak_input
 set peak_value = $&peak_value
 alter iin dc = $peak_input
+
+* Drop the sweep's plots, because linearize adds one and the noise
+* analysis's plots must be noise1 and noise2.
+destroy all
 
 noise v(vout1,vout2) iin dec 20 1k 1meg
 setplot noise1

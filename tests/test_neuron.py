@@ -188,3 +188,62 @@ def test_bench_noise_total_matches_the_spectrum_integrated_here(cases):
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e6)
     integral = math.sqrt(np.trapezoid(density ** 2, frequency))
     assert total == pytest.approx(integral, rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Ramp, second computation
+# ----------------------------------------------------------------------------
+
+
+def test_ramp_has_a_corner_at_every_sweep_point():
+    lines = netlist.ramp_points().rstrip(")").splitlines()
+    words = [word for line in lines for word in line.removeprefix("+ ").split()]
+    times, currents = (np.array([float(word) for word in words[start::2]]) for start in (0, 1))
+    assert len(times) == netlist.INPUT_POINTS == measure.SWEEP_POINTS
+    assert np.allclose(np.diff(times), netlist.RAMP_STEP, rtol=0, atol=1e-3)
+    expected = (measure.SWEEP_FIRST + measure.SWEEP_STEP * np.arange(measure.SWEEP_POINTS)) * 1e-6
+    assert np.abs(currents - expected).max() < 1e-15
+    assert currents[100] == 0.0
+
+
+def test_ramp_gives_the_dc_sweep(tmp_path):
+    # A diode, a capacitor and a supply current that follows IIN, swept once
+    # by the benches' ramp and once by dc at the ramp's tolerances, in one
+    # ngspice process. At the default tolerances the dc sweep itself moves
+    # by 5 uV here.
+    from awagm import spice
+    setting = design.Setting("ramp", 1.8, 0.0)
+    deck = "\n".join([
+        "* ramp against dc",
+        "vdd    vdd   0     1.8",
+        "vn     vn    0     1.8",
+        "vp     vp    0     0",
+        f"iin    0     iin   dc 0 ac 1 pwl(\n{netlist.ramp_points()}",
+        "rin    iin   0     200k",
+        "din    iin   0     diode",
+        "cin    iin   0     10p",
+        "rout   iin   vout1 1k",
+        "rload  vout1 0     1meg",
+        "gcopy  vdd   vout2 iin 0 1e-6",
+        "rcopy  vout2 0     100k",
+        ".model diode d is=1e-15",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        netlist.sweep_lines(setting),
+        "option reltol=1e-7 vntol=1e-11 abstol=1e-17",
+        "dc iin -5e-06 5e-06 5e-08",
+        "wrdata dc_direct.txt v(vout1) v(vout2) i(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run = spice.run(tmp_path / "ramp.sp", deck, ["dc_ramp.txt", "dc_direct.txt"])
+    ramp = spice.read_wrdata(tmp_path / "dc_ramp.txt", measure.COLUMNS["dc"])
+    direct = spice.read_wrdata(tmp_path / "dc_direct.txt", ("i-sweep", "v(vout1)", "v(vout2)", "i(vdd)"))
+    assert run is not None
+    assert np.abs(ramp[:, 0] - direct[:, 0]).max() < 1e-15
+    assert np.abs(ramp[:, 1] - direct[:, 1]).max() < 1e-7
+    assert np.abs(ramp[:, 2] - direct[:, 2]).max() < 1e-7
+    assert np.abs(ramp[:, 3] + direct[:, 3]).max() < 1e-12
+    assert ramp[:, 1].max() - ramp[:, 1].min() > 0.3
