@@ -16,13 +16,18 @@ ones by the rebuilt check. Every finger of the schematic carries the drain
 and source junctions that the layout draws (section 6).
 
 The cell measured here is the whole neuron as ``awagm size`` sizes it (Pair
-and R_AB study, section 2). R_AB is one nfet_01v8_lvt finger of W/L 1.06/4
-beside four pfet_01v8_lvt fingers of W/L 0.92/4, between IIN and VREF1, and
-the PMOS fingers sit in a well of their own on VREF1. Both stages share one
-bias diode of W/L 0.84/4 and mirror four times its 1 µA into their tails.
-Stage 2 has 13 input fingers against 16 reference fingers, so K is 16/13
-and d = ln K is 0.21. Each stage's output mirror drives a 78.2 µm
-res_xhigh_po_0p69 resistor to VSS, about 247 kΩ at tt.
+and R_AB study, section 2, and Matching of the two stages). R_AB is one
+nfet_01v8_lvt finger of W/L 1.06/4 beside four pfet_01v8_lvt fingers of
+W/L 0.92/4, between IIN and VREF1, and the PMOS fingers sit in a well of
+their own on VREF1. Both stages share one bias diode of W/L 1.00/4 and
+mirror four times its 1 µA into their tails. Stage 1's pair has 18 input
+fingers against 11 reference fingers and stage 2's 11 against 18, so
+K = (18/11)² and d = ln K is 0.985. The loads are pfet_01v8_lvt diodes of
+four 1.73/4 µm fingers. VOUT1 takes a half leg of two fingers from each
+stage and VOUT2 a full leg of four fingers from stage 2, each output into a
+78.3 µm res_xhigh_po_0p69 resistor to VSS, about 247 kΩ at tt. VOUT1 is
+then the mean of both stages, and D = VOUT1 − VOUT2 peaks at VOUT1's own
+midpoint.
 
 2. Bench set-up
 ===============
@@ -47,17 +52,49 @@ term turns its resistance negative some hundred volts from the rails, and
 without the clamps gmin stepping once put a sweep point on that branch, at
 VOUT2 = −4040 V, when the bias device and tails were 0.84/4 µm at sf.
 
+Each sweep of IIN runs as a transient on a ramp, not as a dc sweep. The
+source IIN follows a piecewise-linear ramp with a corner at every sweep
+point, one point each 10⁶ s of simulated time, and the transient keeps a
+time point at each corner. ``linearize`` and ``compose`` then give a plot
+whose scale is IIN at the 201 points of the sweep. In the kit's HSPICE mode
+a dc sweep solves every point from a cold start, so each point ran through
+gmin stepping, and at commit 40888ba with the clamps' series resistance
+tried at 1 kΩ such a start put one point at tt on the false branch, with
+VOUT2 at −428 V. The transient starts each point from the one before. Its
+capacitor currents are below 1e-19 A at that pace. The bench sets reltol
+to 1e-7, vntol to 1e-11 V, abstol to 1e-17 A and trtol to 10¹² for the
+transient, so that each point is solved to the dc solution and the step is
+never cut, and sets the defaults back before the noise and ac analyses. A
+unit test sweeps a diode, a capacitor and a controlled source both ways in
+one ngspice process and holds the outputs within 0.1 µV of each other.
+
 The gain settings come from the sizing. The lowest gain has VN = 1.8 V and
 VP = 0, the nominal setting VN = 1.70 V and VP = 0.10 V. A ladder of 16
 settings, which ``awagm size`` writes from the corners' thresholds, then
 moves VN down and VP up to VN = 1.405 V and VP = 0.417 V (Pair and R_AB
-study, section 4.4).
-Each bench runs all 18 settings in one ngspice process and writes one file a
-setting into its run folder.
+study, section 4.4). The sizing ends the ladder early at the first step
+where R_AB's junctions take more than 1 % of IIN at +5 or −5 µA at any
+corner, and none does on this ladder. The design file also names the held
+step, the highest step that the dc bench finds at tt without mismatch.
 
-The noise bench finds the peak of D = VOUT1 − VOUT2 in each setting's
-sweep, sets IIN there, and runs a noise analysis of v(VOUT1, VOUT2) from
-1 kHz to 1 MHz at 20 points a decade and an ac analysis from 1 kHz to 1 GHz.
+A corner run sweeps all 18 settings in one ngspice process and writes one
+file a setting into its run folder. A mismatch sample sweeps only the
+lowest, the nominal and the held setting, so that every sample is measured
+at gain codes fixed without mismatch. A code searched again in each sample
+would pick a code at which that sample passes. The bench tells the two
+apart by the kit's mismatch switch, ``mc_mm_switch``, which a voltage
+source puts on a node of its own. The bench writes its value after the
+first sweep into ``mismatch.txt``, and the measurement script reads it
+from there.
+
+The noise bench finds the input at which VOUT1 first crosses the middle of
+its swing, the mean of its values at −5 and +5 µA, by linear interpolation
+between the two sweep points around it, and takes D there in the same way.
+With the centred output this is the peak of the derivative. The largest D
+is not used, since a gain difference between the stages can move it onto
+the step at the top of the sweep. The bench sets IIN to that input and runs
+a noise analysis of v(VOUT1, VOUT2) from 1 kHz to 1 MHz at 20 points a
+decade and an ac analysis from 1 kHz to 1 GHz.
 
 3. Figures
 ==========
@@ -83,29 +120,52 @@ supply_ua                  the largest current from the VDD source over every
                            sweep, IBIAS included.
 =========================  ====================================================
 
-The dc bench also prints ``stage_offset_ua`` and ``stage_gain_pct``, the
-offset and gain difference between the two stages at the lowest setting,
-defined in Matching of the two stages, section 2.
-
 The highest setting is the last ladder step, counted up from the first,
 before which every step holds sigmoid_error and derivative_error within
 their rows. When the first step already fails, the highest setting is the
-lowest. The value at each of the three settings is printed as well, as
+lowest. In a mismatch sample the highest setting is the held step, with no
+search. The value at each of the three settings is printed as well, as
 ``sigmoid_error_pct_lowest`` and so on, with ``gain_a_lowest``,
 ``gain_a_highest`` in 1/µA and ``highest_step``. The two errors at the
 ladder step just beyond the highest are printed as
 ``sigmoid_error_pct_beyond`` and ``derivative_error_pct_beyond``, and are
-left out when the highest is the last step.
+left out when the highest is the last step and in a sample.
 
-The figures of the noise bench are defined in the table below. The noise
-bench finds its highest setting from its own sweeps by the same rule.
+The dc bench also prints the difference between the two stages, defined in
+the table below.
 
 =========================  ====================================================
 Figure                     Definition
 =========================  ====================================================
-snr_db                     20·log10 of the peak of D over the rms noise of
-                           v(VOUT1, VOUT2) from 1 kHz to 1 MHz, the least over
-                           the lowest, nominal and highest settings.
+step_top_pct               D(+5 µA) − D(−5 µA) at the highest setting, in
+                           percent of VOUT1(+5 µA) − VOUT1(−5 µA), the step
+                           at the top of the range.
+stage_gain_pct             200·(S1/S2 − 1) at the highest setting, with S1 and
+                           S2 the spans of VOUT1 and VOUT2 between the sweep
+                           ends. VOUT1 is the mean of both stages, so stage 1's
+                           gain over stage 2's is 1 + 2·(S1/S2 − 1).
+stage_offset_ua            2·(I0 of VOUT2 − I0 of VOUT1) − d/A2 at the lowest
+                           setting, with A2 the fitted A of VOUT2. VOUT1's
+                           midpoint lies halfway between the stages' and
+                           VOUT2's is stage 2's, so this is the offset of
+                           stage 2 against stage 1 less the design step.
+=========================  ====================================================
+
+Both stage gain figures come from the plateaus at the highest setting, where
+the sweep reaches them. At the lowest setting the plateaus lie outside the
+sweep, and a gain difference taken from fits there is extrapolated.
+
+The figures of the noise bench are defined in the table below. The noise
+bench finds its highest setting from its own sweeps by the same rule, or
+takes the held step in a sample.
+
+=========================  ====================================================
+Figure                     Definition
+=========================  ====================================================
+snr_db                     20·log10 of D where VOUT1 crosses the middle of its
+                           swing over the rms noise of v(VOUT1, VOUT2) from
+                           1 kHz to 1 MHz there, the least over the lowest,
+                           nominal and highest settings.
 bandwidth_mhz              the −3 dB frequencies of VOUT1 over IIN and of VOUT2
                            over IIN, each against its value at 1 kHz, the lower
                            of the two, the least over the same three settings.
@@ -138,45 +198,61 @@ The script prints no figure at all and exits non-zero when a file is
 missing, a line cannot be read, a value is not finite, the sweep does not
 follow its grid, an output lies outside −0.5 to 2.5 V, the noise bench's integrated noise differs by more than 2 %
 from the spectrum integrated again by the script, or an output does not
-fall by 3 dB up to 1 GHz.
+fall by 3 dB up to 1 GHz. It also stops when ``mismatch.txt`` is missing,
+garbled or holds a value other than 0 or 1, when the noise bench's input or
+D at the middle crossing differs from those that the script finds in the
+same sweep by more than 1 nA or by more than 1 µV plus 0.01 % of D, and,
+in a corner run at tt, when the highest step found differs from the held
+step of the design file. A non-positive span of VOUT1 or VOUT2 at the
+highest setting prints 100 for both stage gain figures.
 
 5. Figures on the schematic
 ===========================
 
-The figures below are those of the cell on its schematic (commit 816c047,
-``signoff run signoff/sigmoid_neuron.toml``). The options tried before the
-design are recorded in the Pair and R_AB study, sections 4 and 5.
+The figures below are those of the cell on its schematic with the centred
+output at d = 0.985 (commit d76a870, ``signoff run
+signoff/sigmoid_neuron.toml``). The options tried before the
+design are recorded in the Pair and R_AB study, sections 4 and 5, and the
+choice of d in Matching of the two stages, section 3.
 
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 Corner       Sigmoid    Derivative  Gain     Midpoint     Supply    SNR      Bandwidth
              error (%)  error (%)   ratio    shift (µA)   (µA)      (dB)     (MHz)
 ===========  =========  ==========  =======  ===========  ========  =======  =========
-tt           1.61       6.96        5.43     −0.063       17.01     40.52    2.41
-ss_cold      2.34       7.79        4.44     −0.051       16.86     40.81    2.68
-ff_hot       1.30       6.83        4.92     −0.082       17.15     40.41    2.84
-sf           2.06       7.33        4.39     −0.062       17.04     40.42    2.79
-fs           1.05       7.51        6.43     −0.059       16.98     40.65    2.13
+tt           1.51       7.68        5.52     −0.018       17.00     52.20    2.14
+ss_cold      1.41       7.37        2.63     −0.004       16.92     52.52    3.95
+ff_hot       1.19       6.28        5.03     −0.036       17.08     51.99    2.37
+sf           1.14       6.60        3.15     −0.018       17.06     52.09    3.34
+fs           1.34       4.80        8.29     −0.010       16.96     52.35    1.55
 Limit        at most 4  at most 8   at       −1 to 1      at most   at       at least
                                     least 4               20        least    1
                                                                     40
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 
-Every row holds at every corner. The highest setting is ladder step 13 at
-tt, 8 at ss_cold, 16 at ff_hot, 11 at sf and 15 at fs. The least margins are
-those of the derivative error at ss_cold, 0.21 %, and of the SNR at ff_hot,
-0.41 dB. The SNR is the least over the three settings, and at ff_hot the
-highest setting gives it. The lowest setting gives 40.43 dB there.
+Every row holds at every corner but gain_ratio, which misses at ss_cold and
+sf. The highest setting is ladder step 13 at tt, 5 at ss_cold, 16 at
+ff_hot, 9 at sf and 16 at fs, and at ss_cold and sf the derivative error
+at the next step, 8.63 and 8.26 %, ends it. Matching of the two stages,
+section 3, traces this to the flatness of R_AB over the transition. The
+least margin of the derivative error is 0.32 % at tt. The SNR is the least
+over the three settings, and at ff_hot the highest setting gives it.
 
-Over 40 mismatch samples at tt the midpoint shift has a mean of −0.067 µA
-and a σ of 0.040 µA, so the mean ± 3σ spans −0.188 to 0.053 µA, inside
-±1 µA. The derivative error has a mean of 145.1 % and a σ of 295.7 %, and
-only 1 sample holds it within 8 %. The mean + 3σ is 1032 %. The largest
-errors come from samples whose D has a negative extreme, which print their
-full error against k times the slope, 1674 % at the most. In 2 samples D
-runs against the sigmoid's slope and the snr prints −100 dB. The other 38
-give 31.8 dB at the least. The mean − 3σ of all 40 is −60.4 dB. The
-difference between the two stages, in offset and in gain, causes these
-misses, and the matching study takes them up.
+Over 40 mismatch samples at tt, each measured at the lowest, nominal and
+held settings, the midpoint shift has a mean of −0.023 µA and a σ of
+0.030 µA, so the mean ± 3σ spans −0.113 to 0.066 µA, inside ±1 µA. The
+derivative error has a mean of 14.41 % and a σ of 7.26 %, and 9 samples of
+40 hold it within 8 %. The mean + 3σ is 36.2 %. The snr has a mean of
+52.21 dB and a σ of 0.75 dB, and the mean − 3σ is 49.9 dB. The step at the
+top of the range between the two stages causes the derivative's miss
+(Matching of the two stages, section 4).
+
+The dc bench was also run once outside CI at four crossings that the
+corners allow (commit d76a870, ``bash doc/runs/crossings.sh``).
+Every row holds at each crossing but gain_ratio at ss with low resistors at
+−40 °C, 2.63, as at ss_cold. The derivative error is 7.61 % at ff and
+−40 °C, 7.36 % at ss with low resistors at −40 °C, 6.31 % at ff with high
+resistors at 85 °C and 6.05 % at ss and 85 °C, where the gain ratio is 6.32,
+2.63, 5.03 and 4.59.
 
 6. Junctions of the schematic
 =============================

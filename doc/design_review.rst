@@ -35,9 +35,9 @@ those exist, and each open finding is an ``awagm:review`` row of
      - The stage_tail_headroom row at every corner, a sizing test that fails
        a tail below VDSsat + 50 mV, and midpoint_offset at ss_cold.
      - Closed. tests/test_operating.py fails a VDS 49 mV above VDSsat and
-       passes one 51 mV above, and ``awagm size`` finds the least margin at
-       stage 2's tail at ss_cold, 15.0 mV (Pair and R_AB study, section 3).
-       midpoint_offset holds at ss_cold on the schematic.
+       passes one 51 mV above. ``awagm size`` at commit 40888ba finds the
+       least margin at stage 1's tail at ss_cold, 15.0 mV, with a branch at
+       99 % of its tail. midpoint_offset holds at ss_cold on the schematic.
    * - R2
      - With an NMOS-only R_AB the derivative error is 10.6 % at the lowest
        gain, though the sigmoid error is under 1 %.
@@ -143,10 +143,11 @@ those exist, and each open finding is an ``awagm:review`` row of
        stage_gain_pct.
      - The rows derivative_mismatch and snr_mismatch, the attempts of
        Matching of the two stages, section 7, and the trim issue.
-     - Open. The centred cell's figures over 40 samples at tt are given in
-       Matching of the two stages, section 4, and their split by device
-       group in section 5. Sizing alone cannot meet the step's budget inside
-       the area row (awagm architecture, section 3.4), so both rows wait for
+     - Open. On the schematic at d = 0.985 snr_mismatch holds at 49.9 dB
+       and derivative_mismatch misses at 36.2 %, with a step at the top of
+       1.74 % (1σ) against its 0.1 % budget (Matching of the two stages,
+       section 4). Sizing alone cannot meet the step's budget inside the
+       area row (same note, section 6), so derivative_mismatch waits for
        the trim issue.
    * - S2
      - The bandwidth of VOUT1 − VOUT2 is taken where its low-frequency
@@ -252,8 +253,10 @@ those exist, and each open finding is an ``awagm:review`` row of
        the offset of the centred output as stage_offset_ua.
      - snr_mismatch, and tests/test_measure.py, which recovers a known
        offset between the stages of the centred output in both senses.
-     - Open until snr_mismatch holds. The centred cell's offset and SNR over
-       40 samples are given in Matching of the two stages, section 4.
+     - Closed on the schematic. At d = 0.985 snr_mismatch holds at 49.9 dB
+       at mean − 3σ over 40 samples at tt, with 1.36 mV (1σ) of offset
+       between the stages (Matching of the two stages, section 4). The row
+       stays open for the layout.
    * - T3
      - Measured with no shift, as the derivative error is defined, an exact
        forward difference costs 4.10 % at d = 0.208 and 8.06 % at 0.4, so a

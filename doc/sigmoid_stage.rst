@@ -10,10 +10,14 @@ pair compares VIN with VREF on a tail current mirrored four times from the
 current fed into IBIAS. Each pair device has a diode-connected pfet_01v8_lvt
 load, and a mirror copies the current of the input branch to VOUT, so that
 the output current is close to logistic in VIN − VREF. The sizes are those
-that ``awagm size`` writes into ``build/design/sigmoid_neuron.json``, the
+that ``awagm size`` writes into ``build/design/sigmoid_neuron.json``. Since
+commit 40888ba the bias device and tails are 1.00/4 µm fingers at gm/ID 10,
+and the loads and the output mirror four 1.73/4 µm fingers each (Matching
+of the two stages, section 6). Sections 3 to 5 give the figures of the
 first cut of Stage first cut with the bias device and tails at 0.84/4 µm
-(Pair and R_AB study, section 2). The output load, the ratioed pair of
-stage 2 and R_AB belong to the whole cell.
+and the loads at 1.73/2 µm, each from the commit it names, and section 6
+those of the present sizes. The output loads, the ratioed pairs and R_AB
+belong to the whole cell.
 
 The pair is not in weak inversion. At balance its gm/ID is 23 to 32 S/A,
 which is 79 to 88 % of the weak-inversion gm/ID of the same device, and it
@@ -218,3 +222,38 @@ Crossing      Offset (mV)  Midpoint shift  Tail min (V)  Tail drop (%)  Droop (%
 ss at 85 °C   −0.89        −0.02           0.361         1.24           6.96
 ff at −40 °C  −0.81        −0.11           0.312         1.26           7.20
 ============  ===========  ==============  ============  =============  =========
+
+6. Figures of the present sizes
+===============================
+
+The sign-off run of commit d76a870 (``signoff run
+signoff/sigmoid_neuron.toml``) gives the stage of the present sizes the
+figures below. DRC passes, LVS matches 49 devices and 6 ports, the
+extraction holds 144.8 fF of wiring capacitance, and the area stays
+1146.4 µm², as the longer loads fit the PMOS row. The stage bench ran on
+the extracted netlist at each corner.
+
+=======  ===========  ==============  ============  =============  =========
+Corner   Offset (mV)  Midpoint shift  Tail min (V)  Tail drop (%)  Droop (%)
+                      (mV)
+=======  ===========  ==============  ============  =============  =========
+tt       −0.43        0.27            0.341         1.09           3.80
+ss_cold  −0.36        0.42            0.272         1.42           3.99
+ff_hot   −0.53        0.14            0.401         0.92           4.00
+sf       −0.38        0.26            0.366         1.00           3.83
+fs       −0.49        0.28            0.316         1.22           3.87
+=======  ===========  ==============  ============  =============  =========
+
+The output current falls by 3.8 to 4.0 % over the output swing, about half
+of the first cut's 7.0 to 7.5 %. The longer mirror has the lower output
+conductance, which would give that, but no run separated it. Over 40 mismatch samples at tt the offset has a mean of
+−0.42 mV and a σ of 0.90 mV, so the mean ± 3σ spans −3.11 to 2.27 mV, and
+the full output current has a σ of 2.4 % of its mean of 3.99 µA. All three
+rows of section 4.4 hold, stage_systematic_offset with −0.53 mV at ff_hot
+and stage_tail_headroom with 0.272 V at ss_cold.
+
+The stage bench was also run once at the two crossings of section 5 (commit
+d76a870, the commands of section 5). At ss and 85 °C it gives an offset of
+−0.43 mV, a tail minimum of 0.361 V and a droop of 3.87 %, and at ff and
+−40 °C −0.40 mV, 0.312 V and 3.83 %. Neither fails a row.
+

@@ -145,7 +145,8 @@ def test_dc_bench_sweeps_every_setting_in_order(neuron):
     settings = {setting.name: setting for setting in neuron.settings}
     gates = re.findall(r"^alter vn dc = (\S+)\nalter vp dc = (\S+)$", text, flags=re.M)
     assert [(float(vn), float(vp)) for vn, vp in gates] == [(settings[name].vn, settings[name].vp) for name in order]
-    assert text.count("dc iin -5e-06 5e-06 5e-08") == len(order)
+    assert text.count("tran 1e+06 2e+08 0 1e+06\nlinearize\n") == len(order)
+    assert "dc iin" not in text
 
 
 def test_samples_take_the_held_branch(neuron):

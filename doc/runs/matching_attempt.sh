@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # matching_attempt.sh    whole cell over mismatch with longer loads
 # ----------------------------------------------------------------------------
-# Run from the repository root after make design. A copy of the design
-# takes the loads and output mirrors to l = 4 um, is sized, split by
-# device group, and run over 40 mismatch samples at tt on the schematic.
+# Run from the repository root after make design, at commit 50dd50d, whose
+# side-step design had loads and output mirrors of l = 2 um. A copy of the
+# design takes them to l = 4 um, is sized, split by device group, and run
+# over 40 mismatch samples at tt on the schematic.
 set -euo pipefail
 root=$(pwd)
 copy=$(mktemp -d)
