@@ -213,11 +213,9 @@ def read_mismatch(path):
     """True in a mismatch sample, False in a corner run, as the deck read MC_MM_SWITCH."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"no file {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: not readable: {error}") from None
+        lines = spice.read_lines(path)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
 
     # header and one value, nothing more
     if not lines or lines[0].split() != ["mismatch"]:

@@ -154,15 +154,21 @@ def read_printed(text, names, source):
 # ----------------------------------------------------------------------------
 
 
-def read_wrdata(path, names):
-    """Rows of a wrdata file whose header holds exactly the names given."""
+def read_lines(path):
+    """Lines of a file that a deck wrote; a missing or unreadable file fails."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except FileNotFoundError:
         raise SpiceError(f"no file {path}") from None
     except (OSError, UnicodeDecodeError) as error:
         raise SpiceError(f"{path}: not readable: {error}") from None
+
+
+def read_wrdata(path, names):
+    """Rows of a wrdata file whose header holds exactly the names given."""
+    path = Path(path)
+    lines = read_lines(path)
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:

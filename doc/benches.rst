@@ -347,27 +347,21 @@ separated that current.
 ===========
 
 The kit's models run in ngspice's HSPICE compatibility mode, which
-``signoff`` sets for sky130. In that mode Newton from the previous sweep
-point fails at most points once R_AB's devices sit near VDS = 0, and each
-point falls back to gmin stepping, which makes a sweep many times slower.
-The benches set ``.option noopiter``, so that each point goes straight to
-gmin stepping and spends no iterations on a Newton step that fails. A run of
-the dc bench then takes 30 s and one of the noise bench 29 s at tt, for all
-16 settings, measured with ``signoff sim`` on one core each.
+``signoff`` sets for sky130. In that mode a dc sweep solves each point from
+a cold start, and with ``.option noopiter`` each start goes straight to
+gmin stepping. A dc sweep of 201 points then took most of a bench's time,
+52 s a dc run and 64 s a noise run for 18 settings in ``.ci/run`` at commit
+953ceed on two cores, whose whole run took 3820 s, 2824 s of it in the spec
+check.
 
-The cause inside ngspice was not found. The same sweep with an ideal 30 kΩ
-in place of R_AB, or with R_AB alone on ideal sources, needs gmin stepping
-at few points or none.
-
-Those times were measured at commit cb35a63. In ``.ci/run`` at commit
-953ceed, pinned to two cores, the 45 runs of each bench took 52 s a dc run
-and 64 s a noise run on average, for 18 settings. The dc bench and
-netlist of commit cb35a63, put into the deck that ``signoff`` wrote for tt
-and run through ``python -m awagm.spice`` on the same host, took 44 s. The
-first times came from ``signoff sim``, so the two are close but not the
-same run, and the host ran about 1.5 times slower than when the first
-times were taken. At tt a dc run with
-the junctions of section 6 took 2 to 9 % longer than without them, in two
-pairs of runs side by side through ``python -m awagm.spice``. On that host
-the whole of ``.ci/run`` took 3820 s on two cores, 2824 s of it in the
-spec check.
+Two changes cut this. A mismatch sample sweeps three settings in place of
+18 (section 2), and each sweep runs as the transient ramp of section 2. At
+commit 83cbc06, ``.ci/run`` on a fresh clone, pinned to two cores with
+``taskset -c 0,1`` and with nothing else running, took 1296 s in all. The
+unit tests took 140 s, the spec check 334 s, the faults check 341 s, and
+DRC, LVS and extraction 6 s, which leaves about 475 s for the installs,
+the tables, the sizing, the netlists and the layouts. On eight cores
+``signoff sim signoff/sigmoid_neuron.toml dc noise`` ran the 90 runs of
+both benches in 49 s at commit d76a870, where ``signoff run
+signoff/sigmoid_neuron.toml --only spec`` took 278 s with the dc sweeps of
+commit 40888ba.

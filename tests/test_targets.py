@@ -176,14 +176,18 @@ def test_direction_without_overdrive_fails():
         size.path_direction([(0.3, 0.1), (0.2, 0.0)])
 
 
+def one_share(corner, name, share):
+    """Junction shares of 0.01 % but one, in place of the ngspice runs."""
+    def shares(neuron, corners, kit, settings=None):
+        table = {each: {setting.name: 1e-4 for setting in neuron.settings} for each in corners}
+        table[corner][name] = share
+        return table
+    return shares
+
+
 def test_ladder_stops_below_a_junction_taking_over_one_percent(raw, kit_module, corners, monkeypatch):
     # ss_cold's junction passes 1 % of IIN at ladder05, so the ladder ends at ladder04.
-    def shares(neuron, corners, kit, settings=None):
-        table = {corner: {setting.name: 1e-4 for setting in neuron.settings} for corner in corners}
-        table["ss_cold"]["ladder05"] = 0.0101
-        return table
-
-    monkeypatch.setattr(junction, "shares", shares)
+    monkeypatch.setattr(junction, "shares", one_share("ss_cold", "ladder05", 0.0101))
     path, data = raw
     data = copy.deepcopy(data)
     data["gain"]["held"] = 3
@@ -192,25 +196,15 @@ def test_ladder_stops_below_a_junction_taking_over_one_percent(raw, kit_module, 
     assert all(len(ratios) == 4 for ratios in found["ladder"]["ratios"].values())
 
 
-def test_ladder_keeps_a_junction_at_one_percent(raw, kit_module, corners, monkeypatch):
-    def shares(neuron, corners, kit, settings=None):
-        table = {corner: {setting.name: 1e-4 for setting in neuron.settings} for corner in corners}
-        table["ff_hot"]["ladder05"] = 0.0099
-        return table
-
-    monkeypatch.setattr(junction, "shares", shares)
+def test_ladder_keeps_a_junction_just_under_one_percent(raw, kit_module, corners, monkeypatch):
+    monkeypatch.setattr(junction, "shares", one_share("ff_hot", "ladder05", 0.0099))
     path, data = raw
     resolved, found = size.resolve(copy.deepcopy(data), path, kit_module, corners, tables.read_limits(LIMITS))
     assert found["ladder"]["junction_stop"] == len(resolved["gain"]["ladder"]) > 4
 
 
 def test_junction_over_the_limit_at_ladder01_fails(raw, kit_module, corners, monkeypatch):
-    def shares(neuron, corners, kit, settings=None):
-        table = {corner: {setting.name: 1e-4 for setting in neuron.settings} for corner in corners}
-        table["tt"]["ladder01"] = 0.02
-        return table
-
-    monkeypatch.setattr(junction, "shares", shares)
+    monkeypatch.setattr(junction, "shares", one_share("tt", "ladder01", 0.02))
     fails(raw, kit_module, corners, lambda data: None, size.SizeError, "ladder01 already puts more than 1 %")
 
 
