@@ -290,8 +290,9 @@ those exist, and each open finding is an ``awagm:review`` row of
        1 %, keeps it just under and fails at ladder01, and
        tests/test_measure.py and tests/test_neuron.py for the held code and
        the mismatch switch.
-     - Closed. ``awagm size`` ran ``awagm.junction.shares`` on the sized
-       design at all five corners and found at most 0.011 % of IIN in the
+     - Closed. ``awagm size`` at commit 40888ba ran
+       ``awagm.junction.shares`` on the sized design at all five corners and
+       found at most 0.011 % of IIN in the
        junctions, at sf on ladder16, so the ladder keeps all 16 codes. This
        project's run could not reproduce the review's 2.0 of 5 µA at
        ss_cold on the top code.
