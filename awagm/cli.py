@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from awagm import design, kit, netlist, noise, operating, plots, size, tables
+from awagm import design, kit, netlist, noise, operating, plots, reach, size, tables
 from awagm import neuron as neuron_equations
 from awagm.layout import placement
 from awagm.layout import samples as samples_layout
@@ -57,7 +57,11 @@ def main(argv=None):
             corners = tables.read_corners(arguments.limits)
             root = f"{arguments.build}/tables"
             path, data = design.read(arguments.design)
-            resolved, targets = size.resolve(data, path, loaded, corners, tables.read_limits(arguments.limits), root)
+            limits = tables.read_limits(arguments.limits)
+            resolved, targets = size.resolve(data, path, loaded, corners, limits, root)
+
+            # held steps and the ladder's reach from dc runs of the cell without mismatch
+            targets["reach"] = reach.settle(resolved, path, loaded, corners, limits, f"the sizing of {path}")
             neuron = design.load_neuron(path, loaded, resolved)
             report = size.size(neuron, corners, loaded, root)
             report.update(design=resolved, targets=targets, source=str(path))
@@ -82,7 +86,7 @@ def main(argv=None):
             path = samples_layout.write(f"{arguments.build}/gds", loaded)
             print(f"awagm layout: wrote {path}")
     except (design.DesignError, kit.KitError, placement.LayoutError, tables.TablesError, size.SizeError,
-            neuron_equations.SizingError, operating.OperatingError, noise.NoiseError) as error:
+            reach.ReachError, neuron_equations.SizingError, operating.OperatingError, noise.NoiseError) as error:
         print(f"awagm {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

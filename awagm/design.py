@@ -81,7 +81,7 @@ STAGE_KEYS = {
 DEVICE_KEYS = ("flavour", "w", "l", "fingers", "reason")
 
 # keys of the design file that the sizing replaces
-TARGETS = ("gm_id", "step", "swing", "margin")
+TARGETS = ("gm_id", "step", "swing", "nominal_rise", "fine", "reach")
 
 # device       matched to
 MATCHED = {
@@ -242,7 +242,10 @@ def load_stage(path, kit, data=None):
 # Gain settings
 # ----------------------------------------------------------------------------
 
-LADDER_LIMIT = 16
+LADDER_LIMIT = 24
+
+# [gain] key    written by the sizing
+HELD_KEYS = ("held", "held_cold", "held_hot", "held_ratio", "offset")
 
 
 @dataclass(frozen=True)
@@ -267,7 +270,7 @@ def load_gain(path, data=None):
     path, data = read(path, data)
     where = f"{path} [gain]"
     table = _table(data, "gain", str(path), "gain")
-    _refuse_unknown(table, {"lowest", "nominal", "ladder", "held", "reason"}, where)
+    _refuse_unknown(table, {"lowest", "nominal", "ladder", "reason", *HELD_KEYS}, where)
     for key in ("lowest", "nominal", "ladder"):
         if key not in table:
             raise DesignError(f"{where}: missing key {key!r}")
@@ -284,16 +287,37 @@ def load_gain(path, data=None):
     return tuple(settings)
 
 
-def held_step(path, data=None):
-    """Ladder step at which the mismatch samples are measured, the highest found at tt."""
+def held_step(path, data=None, key="held"):
+    """Ladder step at which the mismatch samples are measured, at 27 C by default."""
     path, data = read(path, data)
     where = f"{path} [gain]"
     settings = load_gain(path, data)
     table = data["gain"]
-    if "held" not in table:
-        raise DesignError(f"{where}: missing key 'held'")
-    step = _number(table, "held", where, int, 0, len(settings) - 2)
-    return step
+    if key not in table:
+        raise DesignError(f"{where}: missing key {key!r}")
+    return _number(table, key, where, int, 0, len(settings) - 2)
+
+
+def held_ratio(path, data=None):
+    """A at the held step over A at the lowest setting, the least that the held step gives at tt."""
+    path, data = read(path, data)
+    table = _table(data, "gain", str(path), "gain")
+    if "held_ratio" not in table:
+        raise DesignError(f"{path} [gain]: missing key 'held_ratio'")
+    return _number(table, "held_ratio", f"{path} [gain]", float, 1.0)
+
+
+def offset_setting(path, data=None):
+    """Setting whose fits give the offset between the stages, one that a mismatch sample runs."""
+    path, data = read(path, data)
+    where = f"{path} [gain]"
+    table = _table(data, "gain", str(path), "gain")
+    name = table.get("offset")
+    held = held_step(path, data)
+    known = ("lowest", "nominal", f"ladder{held:02d}")
+    if name not in known:
+        raise DesignError(f"{where}: offset = {name!r} is none of {', '.join(known)}")
+    return name
 
 
 # ----------------------------------------------------------------------------

@@ -66,7 +66,7 @@ TEN_NINETY    = math.log(9)        # A (I - I0) at the 90 % point
 FIT_TOLERANCE = 1e-6               # relative, on A at its bound and on the width
 
 ROLES       = ("lowest", "nominal", "highest")
-HELD_CORNER = "tt"             # corner whose highest step the samples hold
+HELD_CORNER = "tt"             # corner whose run finds the held step again
 
 
 class MeasureError(Exception):
@@ -241,6 +241,11 @@ def read_limits(path):
         data = tables.read_limits(path)
     except tables.TablesError as error:
         raise MeasureError(str(error)) from None
+    return limits_of(data, path)
+
+
+def limits_of(data, path):
+    """Largest sigmoid and derivative errors from a limits file's tables."""
     rows = data.get("spec", [])
     if not isinstance(rows, list):
         raise MeasureError(f"{path}: spec is not a list of [[spec]] tables")
@@ -492,10 +497,33 @@ def held_settings(settings, held):
     return tuple(setting for setting in settings if setting.name in names)
 
 
-def check_held(step, held, path):
-    if step != held:
-        raise MeasureError(f"highest step {step} found at {HELD_CORNER} differs from the held step {held}; "
-                           f"[gain] held of {path} must be set to {step}")
+def held_from(measured, ratio):
+    """Lowest ladder step whose A is at least ratio times the lowest setting's, 0 where none is."""
+    lowest = measured["lowest"].fit
+    if lowest.failure:
+        return 0
+    step = 1
+    while ladder_name(step) in measured:
+        entry = measured[ladder_name(step)].fit
+        if not entry.failure and entry.gain >= ratio * lowest.gain:
+            return step
+        step += 1
+    return 0
+
+
+def check_held(measured, held, ratio, path):
+    found = held_from(measured, ratio)
+    if found != held:
+        raise MeasureError(f"the lowest step whose A is {ratio:g} times the lowest setting's is {found} at "
+                           f"{HELD_CORNER}, not the held step {held} of {path}")
+
+
+def check_end(step, settings):
+    """A corner whose every ladder step passes has a range that may go on past the ladder."""
+    length = len(settings) - 2
+    if step >= length:
+        raise MeasureError(f"every one of the {length} ladder steps passes, so the range may reach past the "
+                           f"ladder's end and gain_ratio is not known")
 
 
 def failures(measured, report):
@@ -625,7 +653,7 @@ def read_noise_files(folder, name, sweep):
 # ----------------------------------------------------------------------------
 
 
-def dc_figures(folder, settings, limits, design_step, held=None, report=lambda line: None):
+def dc_figures(folder, settings, limits, design_step, offset_name, held=None, report=lambda line: None):
     """Figures of the dc bench, at the held step when held is given and at the step found otherwise."""
     measured = measure_settings(folder, settings)
     step, roles = pick(settings, measured, limits, held)
@@ -650,9 +678,11 @@ def dc_figures(folder, settings, limits, design_step, held=None, report=lambda l
         figures += [("sigmoid_error_pct_beyond",    measured[beyond].sigmoid_pct),
                     ("derivative_error_pct_beyond", measured[beyond].derivative_pct)]
 
-    # offset between the stages at the lowest gain
-    second = fit_sigmoid(chosen["lowest"].sweep.current, chosen["lowest"].sweep.vout2)
-    offset = stage_offset(lowest, second, design_step)
+    # Take the offset between the stages at the sizing's setting, whose fits
+    # stay inside the sweep at every corner.
+    first = measured[offset_name]
+    second = fit_sigmoid(first.sweep.current, first.sweep.vout2)
+    offset = stage_offset(first.fit, second, design_step)
 
     # Take the gain difference from the plateaus at the highest gain, because
     # the lowest gain's plateaus lie outside the sweep and its fits extrapolate them.
@@ -722,19 +752,24 @@ def main(argv=None):
         # mismatch, because a code searched again in each sample would pick
         # one at which that sample passes.
         corner = os.environ.get("SIGNOFF_CORNER")
-        held = design.held_step(arguments.design) if sample or corner == HELD_CORNER else None
+        held = design.held_step(arguments.design)
         code = held if sample else None
         if sample:
             settings = held_settings(settings, held)
         if arguments.bench == "dc":
-            figures = dc_figures(folder, settings, limits, read_step(arguments.design), code, notes.append)
+            figures = dc_figures(folder, settings, limits, read_step(arguments.design),
+                                 design.offset_setting(arguments.design), code, notes.append)
         else:
             figures = noise_figures(folder, settings, limits, code, notes.append)
 
-        # The tests and the project's own runs set no SIGNOFF_CORNER, and skip
-        # only this comparison.
+        # A corner run's range must end inside the ladder. The tests and the
+        # project's own runs set no SIGNOFF_CORNER, and skip only the held
+        # step's comparison.
+        if not sample:
+            check_end(dict(figures)["highest_step"], settings)
         if not sample and corner == HELD_CORNER:
-            check_held(dict(figures)["highest_step"], held, arguments.design)
+            check_held(measure_settings(folder, settings), held, design.held_ratio(arguments.design),
+                       arguments.design)
         names = [name for name, _ in figures]
         if len(set(names)) != len(names):
             raise MeasureError(f"a figure is named twice in {', '.join(names)}")

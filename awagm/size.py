@@ -13,7 +13,7 @@ from pathlib import Path
 
 from awagm import design
 from awagm import neuron as equations
-from awagm import junction, noise, operating, spice, tables
+from awagm import junction, ladder, noise, operating, spice, tables
 
 OUTPUT  = "build/design/sigmoid_neuron.json"
 PROBE   = 1e-6        # A through the load resistor
@@ -22,11 +22,6 @@ SIZING_CORNER = "tt"
 PASSES        = 20                 # fixed-point passes of a bias estimate
 LENGTHS       = (20.0, 200.0)      # um, two load resistors that fix its line
 LENGTH_STEP   = 0.1                # um
-GATE_STEP     = 0.001              # V, ladder settings
-RISE_STEP     = 0.01               # of R_AB, between the ladders tried
-RISE_LIMIT    = 2.0                # of R_AB, the coarsest step tried
-TRAVEL        = 0.5                # V, longest move of one ladder step
-BISECTIONS    = 16                 # of TRAVEL, 8 uV against the 1 mV gate step
 PAIR_SPREAD   = 4                  # fingers, of a pair's total about the sized pair
 TRANSITION    = 0.9                # of the input range, the widest lowest-gain transition
 
@@ -221,17 +216,20 @@ def size_load(resolved, path, kit, corners, root):
 
 
 def provisional(resolved):
-    """The design with its nominal setting standing in for the ladder not yet written."""
+    """The design with the lowest setting standing in for the settings not yet written."""
     data = copy.deepcopy(resolved)
-    if "ladder" not in data["gain"]:
-        data["gain"]["ladder"] = [data["gain"]["nominal"]]
-        data["gain"]["held"] = 1
-    data["gain"].pop("margin", None)
+    gain = data["gain"]
+    if "ladder" not in gain:
+        gain["nominal"] = list(gain["lowest"])
+        gain["ladder"] = [list(gain["lowest"])]
+    gain.setdefault("held", 1)
+    for key in ("nominal_rise", "fine", "reach", "held_ratio"):
+        gain.pop(key, None)
     return data
 
 
 # ----------------------------------------------------------------------------
-# Gain ladder from the corners' thresholds
+# Gain ladder balanced on the triode grid
 # ----------------------------------------------------------------------------
 
 
@@ -242,101 +240,50 @@ def gain_target(limits):
     raise SizeError("the limits file has no gain_ratio row with a min")
 
 
-def ratio_at(rab, corner, vn, vp, lowest, root):
-    """R_AB over its lowest value and both overdrives; no ratio where a device is off."""
-    setting = design.Setting("step", vn, vp)
-    overdrive = equations.overdrives(rab, setting, corner, root)
-    if min(overdrive) <= 0:
-        return None, overdrive
-    return 1 / sum(equations.conductances(rab, setting, corner, tables=root)) / lowest[corner], overdrive
-
-
-def path_direction(overdrives):
-    """Move of (VN, VP) a volt of travel, from the least NMOS and PMOS overdrives given."""
-
-    # Shrink the two least overdrives in proportion, so that the corners'
-    # threshold spread sets the path and both devices reach zero together.
-    overdrive_n = min(pair[0] for pair in overdrives)
-    overdrive_p = min(pair[1] for pair in overdrives)
-    if not (overdrive_n > 0 and overdrive_p > 0):
-        raise SizeError(f"no ladder direction from overdrives of {1e3 * overdrive_n:.1f} and "
-                        f"{1e3 * overdrive_p:.1f} mV")
-    total = overdrive_n + overdrive_p
-    return -overdrive_n / total, overdrive_p / total
-
-
-def climb(rab, corners, lowest, target, rise, limit, supply, root):
-    """One ladder whose steps raise no unfinished corner's R_AB by more than rise; None if it falls short."""
-    vn, vp = supply, 0.0
-    steps, reached = [], set()
-    while True:
-        state = {corner: ratio_at(rab, corner, vn, vp, lowest, root) for corner in corners}
-        reached |= {corner for corner, (ratio, _) in state.items() if ratio is not None and ratio >= target}
-        short = [corner for corner in corners if corner not in reached]
-        if not short:
-            return steps
-        if len(steps) == limit or any(state[corner][0] is None for corner in short):
-            return None
-
-        direction = path_direction([state[corner][1] for corner in short])
-
-        def too_far(travel):
-            for corner in short:
-                ratio, _ = ratio_at(rab, corner, vn + direction[0] * travel, vp + direction[1] * travel,
-                                    lowest, root)
-                if ratio is None or ratio > rise * state[corner][0]:
-                    return True
-            return False
-
-        near, far = 0.0, TRAVEL
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (near + far)
-            near, far = (near, middle) if too_far(middle) else (middle, far)
-        vn = round(round((vn + direction[0] * near) / GATE_STEP) * GATE_STEP, 6)
-        vp = round(round((vp + direction[1] * near) / GATE_STEP) * GATE_STEP, 6)
-        if steps and (vn, vp) == steps[-1]:
-            return None
-        steps.append((vn, vp))
-
-
 def size_ladder(resolved, path, kit, corners, limits, root):
-    """The finest ladder, by its largest rise a step, that brings every corner to the target ratio."""
+    """Nominal setting and ladder balanced for R_AB's tilt, cut where a junction takes over its share."""
     gain = resolved["gain"]
-    margin = _target(gain, "margin", f"{path} [gain]")
-    target = gain_target(limits) * margin
+    where = f"{path} [gain]"
+    nominal_rise = _target(gain, "nominal_rise", where)
+    fine = _target(gain, "fine", where) * gain_target(limits)
+    reach = _target(gain, "reach", where) * gain_target(limits)
+    _target(gain, "held_ratio", where)
     neuron = design.load_neuron(path, kit, provisional(resolved))
     rab = equations.rab_of(neuron)
-    supply = gain["lowest"][0]
     lowest = {corner: equations.resistance(rab, neuron.settings[0], corner, root) for corner in corners}
-
-    # No ladder finer than the target's root of the ladder length can reach it.
-    rise = math.ceil(target ** (1 / design.LADDER_LIMIT) / RISE_STEP) * RISE_STEP
-    while True:
-        steps = climb(rab, corners, lowest, target, rise, design.LADDER_LIMIT, supply, root)
-        if steps is not None:
-            break
-        rise = round(rise + RISE_STEP, 6)
-        if rise > RISE_LIMIT:
-            raise SizeError(f"{path} [gain]: no ladder of at most {design.LADDER_LIMIT} settings brings every "
-                            f"corner to {target:.3g} times its lowest R_AB, with rises of up to "
-                            f"{RISE_LIMIT:g} a step")
-    gain.pop("margin")
-    gain["ladder"] = [list(step) for step in steps]
+    load = load_resistance(neuron, corners, kit)
+    slopes = {corner: operating.pair_slope(neuron, corner, load, root) for corner in corners}
+    try:
+        found = ladder.balanced(rab, corners, slopes, lowest, nominal_rise, fine, reach, design.LADDER_LIMIT,
+                                SIZING_CORNER, root)
+    except ladder.LadderError as error:
+        raise SizeError(f"{where}: {error}") from None
+    for key in ("nominal_rise", "fine", "reach"):
+        gain.pop(key)
+    gain["nominal"] = [found.nominal.vn, found.nominal.vp]
+    gain["ladder"] = [[step.vn, step.vp] for step in found.steps]
 
     # Stop where any corner's R_AB junction takes more than its share of IIN.
     try:
         shares = junction.shares(design.load_neuron(path, kit, provisional(resolved)), corners, kit)
         last = junction.last_code(shares)
     except junction.JunctionError as error:
-        raise SizeError(f"{path} [gain]: {error}") from None
+        raise SizeError(f"{where}: {error}") from None
     if last == 0:
-        raise SizeError(f"{path} [gain]: ladder01 already puts more than {100 * junction.JUNCTION_LIMIT:g} % of IIN "
+        raise SizeError(f"{where}: ladder01 already puts more than {100 * junction.JUNCTION_LIMIT:g} % of IIN "
                         f"into R_AB's junctions at some corner")
     gain["ladder"] = gain["ladder"][:last]
-    steps = steps[:last]
-    ratios = {corner: [ratio_at(rab, corner, vn, vp, lowest, root)[0] for vn, vp in steps] for corner in corners}
-    return {"target": target, "margin": margin, "rise": rise, "ratios": ratios, "junction_stop": last,
-            "junction_shares": shares}
+    steps = found.steps[:last]
+    ratios = {corner: [resistance_ratio(rab, corner, step, lowest, root) for step in steps] for corner in corners}
+    return {"nominal_rise": nominal_rise, "fine": fine, "reach": reach, "rise": found.rise,
+            "nominal": {"vn": found.nominal.vn, "vp": found.nominal.vp, "angle": found.nominal.angle,
+                        "tilts": found.nominal.tilts},
+            "steps": [{"vn": step.vn, "vp": step.vp, "angle": step.angle, "tilts": step.tilts} for step in steps],
+            "ratios": ratios, "junction_stop": last, "junction_shares": shares}
+
+
+def resistance_ratio(rab, corner, step, lowest, root):
+    return ladder.resistance(rab, step.vn, step.vp, corner, tables=root) / lowest[corner]
 
 
 def resolve(data, path, kit, corners, limits, root=tables.TABLES):

@@ -32,12 +32,16 @@ HEADERS = {
 
 DESIGN = """\
 [gain]
-lowest  = [1.8, 0.0]
-nominal = [1.7, 0.1]
-ladder  = [[1.775, 0.025], [1.75, 0.05], [1.725, 0.075]]
-held    = 3
+lowest     = [1.8, 0.0]
+nominal    = [1.7, 0.1]
+ladder     = [[1.775, 0.025], [1.75, 0.05], [1.725, 0.075], [1.7, 0.1]]
+held       = 3
+held_ratio = 3.0
+offset     = "lowest"
 """
 
+# A of 40 /uA leaves ladder04's transition under four sweep steps wide, so
+# that it fails and a corner's range ends inside the ladder.
 # setting    A, 1/uA
 GAINS = {
     "lowest":   1.0,
@@ -45,6 +49,7 @@ GAINS = {
     "ladder01": 1.5,
     "ladder02": 2.5,
     "ladder03": 4.0,
+    "ladder04": 40.0,
 }
 LOWEST_MIDPOINT = 0.3                              # uA
 STEP            = 0.2                              # design step d, in n UT
@@ -406,7 +411,7 @@ SETTINGS = tuple(design.Setting(name, 1.8, 0.0) for name in GAINS)
 
 def test_held_step_is_taken_without_a_search():
     # ladder02 fails its sigmoid limit, which the held step 3 does not look at
-    errors = {"lowest": 1.0, "nominal": 1.0, "ladder01": 1.0, "ladder02": 5.0, "ladder03": 1.0}
+    errors = {"lowest": 1.0, "nominal": 1.0, "ladder01": 1.0, "ladder02": 5.0, "ladder03": 1.0, "ladder04": 1.0}
     measured = {name: measure.Measured(None, None, value, 3.0) for name, value in errors.items()}
     assert measure.pick(SETTINGS, measured, LIMIT, None)[0] == 1
     step, roles = measure.pick(SETTINGS, measured, LIMIT, 3)
@@ -587,9 +592,10 @@ def test_dc_bench_figures(run):
     status, figures, output = run("dc")
     assert status == 0, output.err
 
-    # The last ladder step passes, so no step lies beyond it.
-    assert set(figures) == DC_FIGURES
+    # ladder04 fails and is the step beyond.
+    assert set(figures) == DC_FIGURES | BEYOND
     assert figures["highest_step"] == 3
+    assert figures["derivative_error_pct_beyond"] == measure.FAILED
     assert figures["gain_ratio"] == pytest.approx(GAINS["ladder03"] / GAINS["lowest"], rel=5e-3)
     assert figures["gain_a_lowest"] == pytest.approx(1.0, rel=5e-3)
     assert figures["midpoint_shift_ua"] == pytest.approx(LOWEST_MIDPOINT, abs=1e-4)
@@ -922,7 +928,7 @@ def test_sample_is_measured_at_the_held_step(run, others):
 def test_held_step_prints_no_step_beyond(run):
     # every setting's sweep, with ladder03 after the held step passing
     settings = design.load_gain(run.design)
-    figures = dict(measure.dc_figures(run.folder, settings, LIMIT, STEP, held=2))
+    figures = dict(measure.dc_figures(run.folder, settings, LIMIT, STEP, "lowest", held=2))
     assert figures["highest_step"] == 2
     assert not BEYOND & set(figures)
 
@@ -979,7 +985,7 @@ def test_sample_takes_the_stage_gain_at_the_held_step(run):
     (None,    "missing key 'held'"),
     ("three", "held = 'three' is not a number"),
     (2.5,     "held = 2.5 is not a whole number"),
-    (4,       "held = 4 must be at most 3"),
+    (5,       "held = 5 must be at most 4"),
 ])
 @pytest.mark.parametrize("bench", ["dc", "noise"])
 def test_sample_without_a_held_step_fails(run, bench, held, error):
@@ -1004,16 +1010,51 @@ def test_held_step_equal_to_the_step_found_at_tt_passes(run, monkeypatch, bench)
 
 
 @pytest.mark.parametrize("bench", ["dc", "noise"])
-@pytest.mark.parametrize("held, found", [(2, 3), (3, 2)], ids=["held below", "held above"])
-def test_held_step_other_than_the_step_found_at_tt_fails(run, monkeypatch, bench, held, found):
-    if found == 2:
-        write_dc(run.folder, "ladder03", GAINS["ladder03"], bump=0.05)
-    run.write_design(held=held)
+@pytest.mark.parametrize("held, ratio, found", [(2, 3.0, 3), (3, 2.5, 2)], ids=["held below", "held above"])
+def test_held_step_other_than_the_step_found_at_tt_fails(run, monkeypatch, bench, held, ratio, found):
+    run.write_design(held=held, held_ratio=ratio)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     status, figures, output = run(bench)
     assert status != 0 and output.out == ""
-    assert (f"highest step {found} found at tt differs from the held step {held}; "
-            f"[gain] held of {run.design} must be set to {found}") in output.err, output.err
+    assert (f"the lowest step whose A is {ratio:g} times the lowest setting's is {found} at tt, not the held "
+            f"step {held} of {run.design}") in output.err, output.err
+
+
+def fitted(gain, failure=""):
+    return measure.Measured(None, measure.Fit(0.0, 1.0, gain, 0.0, failure, not failure), 1.0, 1.0)
+
+
+@pytest.mark.parametrize("ratio, step", [(4.41, 2), (4.39, 3)])
+def test_held_step_at_a_ratio_just_either_side(ratio, step):
+    # ladder02 is the candidate, with A ratio times the lowest's against 4.4
+    measured = {"lowest": fitted(1.0), "nominal": fitted(1.3), "ladder01": fitted(2.0), "ladder02": fitted(ratio),
+                "ladder03": fitted(5.0)}
+    assert measure.held_from(measured, 4.4) == step
+
+
+def test_held_step_skips_a_failed_fit_and_needs_a_lowest():
+    measured = {"lowest": fitted(0.5), "nominal": fitted(0.6), "ladder01": fitted(2.5, "the output falls"),
+                "ladder02": fitted(2.4)}
+    assert measure.held_from(measured, 4.4) == 2
+    assert measure.held_from(measured, 5.0) == 0
+    measured["lowest"] = fitted(0.5, "the fit did not converge")
+    assert measure.held_from(measured, 4.4) == 0
+
+
+@pytest.mark.parametrize("bench", ["dc", "noise"])
+def test_corner_range_at_the_ladders_end_fails(run, bench):
+    write_dc(run.folder, "ladder04", 5.0)
+    write_noise(run.folder, "ladder04")
+    status, figures, output = run(bench)
+    assert status != 0 and output.out == ""
+    assert "every one of the 4 ladder steps passes" in output.err, output.err
+
+
+def test_sample_passing_at_every_step_is_not_a_range(run):
+    write_dc(run.folder, "ladder04", 5.0)
+    run.sample(3, others="kept")
+    status, figures, output = run("dc")
+    assert status == 0, output.err
 
 
 @pytest.mark.parametrize("corner", [None, "ss_cold"])
@@ -1255,12 +1296,25 @@ def test_bench_takes_the_stage_gain_at_the_highest_step(run, gains, top, gain):
 
 
 @pytest.mark.parametrize("offset", [0.03, -0.03])
-def test_bench_takes_the_stage_offset_at_the_lowest_step(run, offset):
-    write_dc(run.folder, "lowest", GAINS["lowest"], LOWEST_MIDPOINT, offset=offset)
+@pytest.mark.parametrize("setting, other", [("lowest", "nominal"), ("nominal", "lowest")])
+def test_bench_takes_the_stage_offset_at_the_sizings_setting(run, offset, setting, other):
+    midpoints = {"lowest": LOWEST_MIDPOINT, "nominal": 0.0}
+    write_dc(run.folder, setting, GAINS[setting], midpoints[setting], offset=offset)
+    write_dc(run.folder, other, GAINS[other], midpoints[other], offset=-offset)
     write_dc(run.folder, "ladder03", GAINS["ladder03"], offset=-offset)
+    run.write_design(offset=setting)
     status, figures, output = run("dc")
     assert status == 0, output.err
     assert figures["stage_offset_ua"] == pytest.approx(offset, abs=3e-4)
+
+
+@pytest.mark.parametrize("offset, match", [("ladder01", "offset = 'ladder01' is none of"),
+                                           (None, "offset = None is none of")])
+def test_offset_setting_that_a_sample_does_not_run_fails(run, offset, match):
+    run.write_design(offset=offset)
+    status, figures, output = run("dc")
+    assert status != 0 and output.out == ""
+    assert match in output.err, output.err
 
 
 @pytest.mark.parametrize("text, match", [

@@ -74,7 +74,7 @@ BAD_EDITS = (
     ("lowest     = [1.8, 0.0]",      "lowest     = [1.7, 0.0]",               "must be \\[1.8, 0\\]"),
     ("nominal    = [1.7, 0.1]",      "nominal    = [1.7, 1.81]",              "outside 0 to 1.8"),
     ("nominal    = [1.7, 0.1]",      "nominal    = [1.7]",                    "not a pair"),
-    ("ladder     = [[1.75, 0.05], [1.70, 0.10], [1.65, 0.15]]", "ladder     = []", "1 to 16 settings"),
+    ("ladder     = [[1.75, 0.05], [1.70, 0.10], [1.65, 0.15]]", "ladder     = []", "1 to 24 settings"),
 )
 
 
@@ -84,7 +84,7 @@ def test_bad_edit_fails(kit, cases, tmp_path, old, new, error):
         design.load_neuron(edited(cases, tmp_path, old, new), kit)
 
 
-@pytest.mark.parametrize("count, loads", [(16, True), (17, False)])
+@pytest.mark.parametrize("count, loads", [(24, True), (25, False)])
 def test_ladder_length_limit(kit, cases, tmp_path, count, loads):
     ladder = ", ".join(f"[{1.8 - 0.01 * step:.2f}, {0.01 * step:.2f}]" for step in range(1, count + 1))
     path = edited(cases, tmp_path, "ladder     = [[1.75, 0.05], [1.70, 0.10], [1.65, 0.15]]",
@@ -92,7 +92,7 @@ def test_ladder_length_limit(kit, cases, tmp_path, count, loads):
     if loads:
         assert len(design.load_neuron(path, kit).settings) == count + 2
     else:
-        with pytest.raises(design.DesignError, match="1 to 16 settings"):
+        with pytest.raises(design.DesignError, match="1 to 24 settings"):
             design.load_neuron(path, kit)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from awagm import design, neuron, size, tables
+from awagm import design, ladder, neuron, size, tables
 from conftest import require_tables
 
 ROOT   = Path(__file__).parent.parent
@@ -106,7 +106,8 @@ def test_eq8_stands_beside_the_tables(cell, built):
 def test_ratio_takes_its_own_corner_lowest(cell, built, lowest, corner):
     rab = neuron.rab_of(cell)
     setting = cell.settings[1]
-    ratio, _ = size.ratio_at(rab, corner, setting.vn, setting.vp, lowest, built)
+    step = ladder.Candidate(setting.vn, setting.vp, 0.0, {})
+    ratio = size.resistance_ratio(rab, corner, step, lowest, built)
     assert ratio == pytest.approx(neuron.resistance(rab, setting, corner, built) / lowest[corner], rel=1e-9)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from awagm import design, junction, size, tables
+from awagm import design, junction, ladder, size, tables
 from awagm import neuron as equations
 from conftest import printed_values, require_tables
 
@@ -140,40 +140,36 @@ def test_load_length_against_ngspice(resolved, kit_module, corners):
 # ----------------------------------------------------------------------------
 
 
-def test_every_corner_reaches_the_target_while_on(resolved):
-    _, found = resolved
-    ladder = found["ladder"]
-    for corner, ratios in ladder["ratios"].items():
-        assert max(ratio for ratio in ratios if ratio is not None) >= ladder["target"], corner
+def test_every_corner_reaches_the_reach(resolved):
+    data, found = resolved
+    ladder_found = found["ladder"]
+    assert len(data["gain"]["ladder"]) == ladder_found["junction_stop"] <= design.LADDER_LIMIT
+    for corner, ratios in ladder_found["ratios"].items():
+        assert ratios[-1] >= ladder_found["reach"], corner
+        assert all(later > earlier for earlier, later in zip(ratios, ratios[1:])), corner
 
 
 def test_ladder_moves_each_gate_one_way(resolved):
     data, _ = resolved
-    ladder = [data["gain"]["lowest"]] + data["gain"]["ladder"]
-    assert all(later[0] <= earlier[0] and later[1] >= earlier[1] for earlier, later in zip(ladder, ladder[1:]))
-    assert len(data["gain"]["ladder"]) <= design.LADDER_LIMIT
+    ladder_found = [data["gain"]["lowest"]] + data["gain"]["ladder"]
+    assert all(later[0] <= earlier[0] and later[1] >= earlier[1]
+               for earlier, later in zip(ladder_found, ladder_found[1:]))
 
 
-def test_a_finer_ladder_falls_short(resolved, kit_module, corners):
-    # the chosen rise is the least that reaches the target within the ladder's length
+def test_nominal_sits_at_its_rise_at_tt(resolved, kit_module):
+    # within the rise of half a 5 mV grid step
     data, found = resolved
-    neuron = design.load_neuron(DESIGN, kit_module, data)
-    rab = equations.rab_of(neuron)
-    lowest = {corner: equations.resistance(rab, neuron.settings[0], corner) for corner in corners}
-    finer = round(found["ladder"]["rise"] - size.RISE_STEP, 6)
-    assert size.climb(rab, corners, lowest, found["ladder"]["target"], finer, design.LADDER_LIMIT,
-                      data["gain"]["lowest"][0], tables.TABLES) is None
+    rab = equations.rab_of(design.load_neuron(DESIGN, kit_module, size.provisional(data)))
+    vn, vp = data["gain"]["nominal"]
+    lowest = ladder.resistance(rab, *data["gain"]["lowest"], "tt")
+    assert ladder.resistance(rab, vn, vp, "tt") / lowest == pytest.approx(found["ladder"]["nominal_rise"], rel=0.01)
 
 
-@pytest.mark.parametrize("overdrives", [[(0.30, 0.10), (0.20, 0.40)], [(0.20, 0.40), (0.30, 0.10)]])
-def test_direction_takes_the_least_overdrives_in_either_order(overdrives):
-    vn, vp = size.path_direction(overdrives)
-    assert (vn, vp) == pytest.approx((-2 / 3, 1 / 3))
-
-
-def test_direction_without_overdrive_fails():
-    with pytest.raises(size.SizeError, match="no ladder direction"):
-        size.path_direction([(0.3, 0.1), (0.2, 0.0)])
+def fixed_ladder(data):
+    """The ladder of the design as sized, in place of the search."""
+    steps = [ladder.Candidate(vn, vp, 0.0, {}) for vn, vp in data["gain"]["ladder"]]
+    vn, vp = data["gain"]["nominal"]
+    return lambda *arguments, **keywords: ladder.Ladder(1.2, ladder.Candidate(vn, vp, 0.0, {}), steps)
 
 
 def one_share(corner, name, share):
@@ -185,31 +181,33 @@ def one_share(corner, name, share):
     return shares
 
 
-def test_ladder_stops_below_a_junction_taking_over_one_percent(raw, kit_module, corners, monkeypatch):
+def test_ladder_stops_below_a_junction_taking_over_one_percent(raw, resolved, kit_module, corners, monkeypatch):
     # ss_cold's junction passes 1 % of IIN at ladder05, so the ladder ends at ladder04.
     monkeypatch.setattr(junction, "shares", one_share("ss_cold", "ladder05", 0.0101))
+    monkeypatch.setattr(ladder, "balanced", fixed_ladder(resolved[0]))
     path, data = raw
-    data = copy.deepcopy(data)
-    data["gain"]["held"] = 3
-    resolved, found = size.resolve(data, path, kit_module, corners, tables.read_limits(LIMITS))
+    resolved, found = size.resolve(copy.deepcopy(data), path, kit_module, corners, tables.read_limits(LIMITS))
     assert len(resolved["gain"]["ladder"]) == found["ladder"]["junction_stop"] == 4
     assert all(len(ratios) == 4 for ratios in found["ladder"]["ratios"].values())
 
 
-def test_ladder_keeps_a_junction_just_under_one_percent(raw, kit_module, corners, monkeypatch):
+def test_ladder_keeps_a_junction_just_under_one_percent(raw, resolved, kit_module, corners, monkeypatch):
     monkeypatch.setattr(junction, "shares", one_share("ff_hot", "ladder05", 0.0099))
+    monkeypatch.setattr(ladder, "balanced", fixed_ladder(resolved[0]))
     path, data = raw
     resolved, found = size.resolve(copy.deepcopy(data), path, kit_module, corners, tables.read_limits(LIMITS))
     assert found["ladder"]["junction_stop"] == len(resolved["gain"]["ladder"]) > 4
 
 
-def test_junction_over_the_limit_at_ladder01_fails(raw, kit_module, corners, monkeypatch):
+def test_junction_over_the_limit_at_ladder01_fails(raw, resolved, kit_module, corners, monkeypatch):
     monkeypatch.setattr(junction, "shares", one_share("tt", "ladder01", 0.02))
+    monkeypatch.setattr(ladder, "balanced", fixed_ladder(resolved[0]))
     fails(raw, kit_module, corners, lambda data: None, size.SizeError, "ladder01 already puts more than 1 %")
 
 
-def test_unreachable_ratio_fails(raw, kit_module, corners):
-    fails(raw, kit_module, corners, lambda data: data["gain"].update(margin=100.0), size.SizeError, "no ladder")
+def test_unreachable_reach_fails(raw, kit_module, corners, monkeypatch):
+    monkeypatch.setattr(design, "LADDER_LIMIT", 2)
+    fails(raw, kit_module, corners, lambda data: None, size.SizeError, "no ladder of at most 2 settings")
 
 
 # ----------------------------------------------------------------------------
@@ -226,7 +224,10 @@ def test_unreachable_ratio_fails(raw, kit_module, corners):
     (lambda data: data["neuron"].pop("step"),                  size.SizeError,     "step = None"),
     (lambda data: data["neuron"]["load"].pop("swing"),         size.SizeError,     "swing = None"),
     (lambda data: data["neuron"].pop("load"),                  size.SizeError,     "no \\[neuron.load\\]"),
-    (lambda data: data["gain"].pop("margin"),                  size.SizeError,     "margin = None"),
+    (lambda data: data["gain"].pop("nominal_rise"),            size.SizeError,     "nominal_rise = None"),
+    (lambda data: data["gain"].update(fine=0),                 size.SizeError,     "fine = 0"),
+    (lambda data: data["gain"].update(reach="far"),            size.SizeError,     "reach = 'far'"),
+    (lambda data: data["gain"].pop("held_ratio"),              size.SizeError,     "held_ratio = None"),
     (lambda data: data.pop("gain"),                            size.SizeError,     "no \\[gain\\] table"),
 ])
 def test_bad_target_fails(raw, kit_module, corners, edit, error, match):

@@ -15,7 +15,6 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 SAMPLES = 40
-HELD    = re.compile(r"highest step (\d+) found at tt differs from the held step")
 
 
 def run(command, folder, check=True):
@@ -59,14 +58,6 @@ def figures(path):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(), flags=re.M)}
 
 
-def held_at_tt(folder):
-    """The highest code that the dc bench finds at tt without mismatch."""
-    run("signoff sim signoff/sigmoid_neuron.toml dc --corner tt --samples 0 --out build/held", folder, check=False)
-    post = folder / "build" / "held" / "spec" / "dc" / "tt" / "post.log"
-    found = HELD.search(post.read_text())
-    return int(found.group(1)) if found else int(figures(post)["highest_step"])
-
-
 def summary(folder, step):
     out = folder / "build" / "study" / "spec"
     corner = {name: {**figures(out / "dc" / name / "post.log"), **figures(out / "noise" / name / "post.log")}
@@ -74,7 +65,6 @@ def summary(folder, step):
     samples = [{**figures(out / "dc" / f"tt_sample_{index}" / "post.log"),
                 **figures(out / "noise" / f"tt_sample_{index}" / "post.log")} for index in range(1, SAMPLES + 1)]
     sizing = json.loads((folder / "build" / "design" / "sigmoid_neuron.json").read_text())
-    slope = sizing["corners"]["tt"]["slope"]
 
     def spread(values):
         return statistics.mean(values), statistics.stdev(values)
@@ -85,10 +75,8 @@ def summary(folder, step):
         rows[key] = {corner_name: corner[corner_name][name] for corner_name in CORNERS}
     derivative = spread([sample["derivative_error_pct"] for sample in samples])
     snr = spread([sample["snr_db"] for sample in samples])
-    offsets = [sample["stage_offset_ua"] * sample["gain_a_lowest"] * slope * 1e3 for sample in samples]
     rows["derivative_mismatch"] = derivative[0] + 3 * derivative[1]
     rows["snr_mismatch"] = snr[0] - 3 * snr[1]
-    rows["offset_mv"] = spread(offsets)
     rows["step_top_pct"] = spread([sample["step_top_pct"] for sample in samples])
     return rows
 
@@ -101,12 +89,9 @@ def main():
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
 
-    # design at the step, held at the code that tt finds
+    # design at the step, whose sizing fixes the held step
     copy_tree(folder)
     set_key(folder, "step", f"{arguments.step:g}")
-    size(folder)
-    held = held_at_tt(folder)
-    set_key(folder, "held", held)
     size(folder)
 
     # The sim exits non-zero on a missed row, which these runs expect.
