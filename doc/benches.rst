@@ -69,15 +69,26 @@ unit test sweeps a diode, a capacitor and a controlled source both ways in
 one ngspice process and holds the outputs within 0.1 µV of each other.
 
 The gain settings come from the sizing. The lowest gain has VN = 1.8 V and
-VP = 0, the nominal setting VN = 1.70 V and VP = 0.10 V. A ladder of 16
-settings, which ``awagm size`` writes from the corners' thresholds, then
-moves VN down and VP up to VN = 1.405 V and VP = 0.417 V (Pair and R_AB
-study, section 4.4). The sizing ends the ladder early at the first step
-where R_AB's junctions take more than 1 % of IIN at +5 or −5 µA at any
-corner, and none does on this ladder. The design file also names the held
-step, the highest step that the dc bench finds at tt without mismatch.
+VP = 0, and the nominal setting VN = 1.645 V and VP = 0. A ladder of 24
+settings then moves VN down and VP up to VN = 1.300 V and VP = 0.545 V.
+``awagm size`` walks it on a 5 mV grid, and at each step takes the
+direction in which the incremental R_AB of the tables' triode grid is least
+tilted over the transition at the corners whose range may still end
+(Pair and R_AB study, section 4.4). The sizing ends the ladder early at the
+first step where R_AB's junctions take more than 1 % of IIN at +5 or
+−5 µA at any corner. On this ladder they take at most 0.32 %, at sf, and
+no step is cut.
 
-A corner run sweeps all 18 settings in one ngspice process and writes one
+The sizing then runs the dc bench of the cell without mismatch at every
+corner, and at −40 and 85 °C of the tt process, one ngspice process a run.
+It fails when a corner's range reaches the ladder's last step. It writes the
+held step, the lowest ladder step whose A at tt is at least 4.4 times A at
+the lowest setting, and the steps that the same rule gives at −40 and
+85 °C. It also writes the setting at which the offset between the stages
+is taken, the first of the lowest, nominal and held settings whose fits of
+VOUT1 and VOUT2 stay inside the sweep at every corner.
+
+A corner run sweeps all 26 settings in one ngspice process and writes one
 file a setting into its run folder. A mismatch sample sweeps only the
 lowest, the nominal and the held setting, so that every sample is measured
 at gain codes fixed without mismatch. A code searched again in each sample
@@ -129,7 +140,7 @@ search. The value at each of the three settings is printed as well, as
 ``gain_a_highest`` in 1/µA and ``highest_step``. The two errors at the
 ladder step just beyond the highest are printed as
 ``sigmoid_error_pct_beyond`` and ``derivative_error_pct_beyond``, and are
-left out when the highest is the last step and in a sample.
+left out in a sample.
 
 The dc bench also prints the difference between the two stages, defined in
 the table below.
@@ -144,11 +155,12 @@ stage_gain_pct             200·(S1/S2 − 1) at the highest setting, with S1 an
                            S2 the spans of VOUT1 and VOUT2 between the sweep
                            ends. VOUT1 is the mean of both stages, so stage 1's
                            gain over stage 2's is 1 + 2·(S1/S2 − 1).
-stage_offset_ua            2·(I0 of VOUT2 − I0 of VOUT1) − d/A2 at the lowest
-                           setting, with A2 the fitted A of VOUT2. VOUT1's
-                           midpoint lies halfway between the stages' and
-                           VOUT2's is stage 2's, so this is the offset of
-                           stage 2 against stage 1 less the design step.
+stage_offset_ua            2·(I0 of VOUT2 − I0 of VOUT1) − d/A2 at the
+                           sizing's offset setting, with A2 the fitted A of
+                           VOUT2. VOUT1's midpoint lies halfway between the
+                           stages' and VOUT2's is stage 2's, so this is the
+                           offset of stage 2 against stage 1 less the design
+                           step.
 =========================  ====================================================
 
 Both stage gain figures come from the plateaus at the highest setting, where
@@ -201,17 +213,20 @@ from the spectrum integrated again by the script, or an output does not
 fall by 3 dB up to 1 GHz. It also stops when ``mismatch.txt`` is missing,
 garbled or holds a value other than 0 or 1, when the noise bench's input or
 D at the middle crossing differs from those that the script finds in the
-same sweep by more than 1 nA or by more than 1 µV plus 0.01 % of D, and,
-in a corner run at tt, when the highest step found differs from the held
-step of the design file. A non-positive span of VOUT1 or VOUT2 at the
+same sweep by more than 1 nA or by more than 1 µV plus 0.01 % of D, and
+when the sizing names an offset setting that a sample does not sweep. A
+corner run stops when every ladder step passes, since the range may then go
+on past the ladder and the gain ratio is not known. A corner run at tt also
+stops when the lowest step whose A is 4.4 times the lowest setting's
+differs from the held step of the sizing. A non-positive span of VOUT1 or VOUT2 at the
 highest setting prints 100 for both stage gain figures.
 
 5. Figures on the schematic
 ===========================
 
 The figures below are those of the cell on its schematic with the centred
-output at d = 0.985 (commit d76a870, ``signoff run
-signoff/sigmoid_neuron.toml``). The options tried before the
+output at d = 0.985 and the balanced ladder (commit 9e185bd, ``signoff run
+signoff/sigmoid_neuron.toml`` in ``.ci/run``). The options tried before the
 design are recorded in the Pair and R_AB study, sections 4 and 5, and the
 choice of d in Matching of the two stages, section 3.
 
@@ -219,40 +234,51 @@ choice of d in Matching of the two stages, section 3.
 Corner       Sigmoid    Derivative  Gain     Midpoint     Supply    SNR      Bandwidth
              error (%)  error (%)   ratio    shift (µA)   (µA)      (dB)     (MHz)
 ===========  =========  ==========  =======  ===========  ========  =======  =========
-tt           1.51       7.68        5.52     −0.018       17.00     52.20    2.14
-ss_cold      1.41       7.37        2.63     −0.004       16.92     52.52    3.95
-ff_hot       1.19       6.28        5.03     −0.036       17.08     51.99    2.37
-sf           1.14       6.60        3.15     −0.018       17.06     52.09    3.34
-fs           1.34       4.80        8.29     −0.010       16.96     52.35    1.55
+tt           1.55       5.66        7.59     −0.018       17.06     52.20    1.57
+ss_cold      1.93       7.14        7.97     −0.004       16.98     52.51    1.38
+ff_hot       2.22       7.84        12.23    −0.036       17.13     51.97    1.06
+sf           1.55       7.73        5.30     −0.018       17.10     52.08    2.09
+fs           1.98       7.21        9.20     −0.010       17.01     52.35    1.42
 Limit        at most 4  at most 8   at       −1 to 1      at most   at       at least
                                     least 4               20        least    1
                                                                     40
 ===========  =========  ==========  =======  ===========  ========  =======  =========
 
-Every row holds at every corner but gain_ratio, which misses at ss_cold and
-sf. The highest setting is ladder step 13 at tt, 5 at ss_cold, 16 at
-ff_hot, 9 at sf and 16 at fs, and at ss_cold and sf the derivative error
-at the next step, 8.63 and 8.26 %, ends it. Matching of the two stages,
-section 3, traces this to the flatness of R_AB over the transition. The
-least margin of the derivative error is 0.32 % at tt. The SNR is the least
-over the three settings, and at ff_hot the highest setting gives it.
+Every row holds at every corner. The highest setting is ladder step 16 at
+tt, 10 at ss_cold, 23 at ff_hot, 12 at sf and 19 at fs, so every corner's
+range ends inside the ladder of 24. The derivative error at the step beyond
+is 8.24, 10.23, 9.49, 9.64 and 11.87 % in the same order. The derivative
+error at the highest step sets the derivative row at every corner, and the
+nominal setting gives 4.29 % at ss_cold. The least margin of the
+derivative error is 0.16 % at ff_hot. The bandwidth is the least at the
+highest setting, where R_AB is largest, and is 1.06 MHz at ff_hot. The
+offset between the stages, taken at the nominal setting, is −0.069 µA at
+tt and −0.104 µA at ff_hot.
+
+The held step is ladder step 13, where A at tt is 4.67 times A at the
+lowest setting and the derivative error without mismatch is 4.45 %. At
+−40 °C of the tt process the same rule gives step 9, at 4.44 times and
+2.72 %, where the lowest setting gives 5.90 %. At 85 °C it gives step 16,
+at 4.51 times and 3.72 %. The sizing's runs gave these, and a run of the
+dc bench through ``signoff sim`` with both temperatures added as corners
+gave the same steps and figures (commit fd1d082, ``bash
+doc/runs/held_temperatures.sh``).
 
 Over 40 mismatch samples at tt, each measured at the lowest, nominal and
 held settings, the midpoint shift has a mean of −0.023 µA and a σ of
 0.030 µA, so the mean ± 3σ spans −0.113 to 0.066 µA, inside ±1 µA. The
-derivative error has a mean of 14.41 % and a σ of 7.26 %, and 9 samples of
-40 hold it within 8 %. The mean + 3σ is 36.2 %. The snr has a mean of
-52.21 dB and a σ of 0.75 dB, and the mean − 3σ is 49.9 dB. The step at the
+derivative error has a mean of 14.79 % and a σ of 7.19 %, and 6 samples of
+40 hold it within 8 %. The mean + 3σ is 36.4 %. The snr has a mean of
+52.22 dB and a σ of 0.75 dB, and the mean − 3σ is 49.96 dB. The step at the
 top of the range between the two stages causes the derivative's miss
 (Matching of the two stages, section 4).
 
 The dc bench was also run once outside CI at four crossings that the
-corners allow (commit d76a870, ``bash doc/runs/crossings.sh``).
-Every row holds at each crossing but gain_ratio at ss with low resistors at
-−40 °C, 2.63, as at ss_cold. The derivative error is 7.61 % at ff and
-−40 °C, 7.36 % at ss with low resistors at −40 °C, 6.31 % at ff with high
-resistors at 85 °C and 6.05 % at ss and 85 °C, where the gain ratio is 6.32,
-2.63, 5.03 and 4.59.
+corners allow (commit 9e185bd, ``bash doc/runs/crossings.sh``). Every row
+holds at each crossing. The gain ratio is 12.84 at ff and −40 °C, 7.97 at
+ss with low resistors at −40 °C, 12.25 at ff with high resistors at 85 °C
+and 7.47 at ss and 85 °C, where the derivative error is 7.24, 7.20, 7.92
+and 7.10 %.
 
 6. Junctions of the schematic
 =============================

@@ -6,15 +6,24 @@ Design review of awagm
 ===========
 
 The table below follows every finding of the reviews of the plan (Design
-review of the plan, sections 2 and 4 to 7). These are the findings of the
+review of the plan, sections 2 and 4 to 9). These are the findings of the
 first review (R1 to R10), the cases of the second review (S1 and S2), the
 findings of the review of the changed plan (M1 to M5), those of the third
-review, held on the sized cell on the schematic (T1 to T6), and those of the
-review of the centred output (P1 to P5). Each row gives the failing case in
-brief, its severity, the fix taken or the reason for none, the tests and
-runs that must cover it, and its status. A finding is closed once all of
-those exist, and each open finding is an ``awagm:review`` row of
-``signoff/pending``.
+review, held on the sized cell on the schematic (T1 to T6), those of the
+review of the centred output (P1 to P5), those of the fourth review, on the
+gain range, the matching and the trim (G1 to G5 and H1 to H5, section 8),
+and those of the review of the changed plan after the fourth review (Q1 to
+Q4, section 9). Each row gives the failing case in brief, its severity, the
+fix taken or the reason for none, the tests and runs that must cover it,
+and its status. A finding is closed once all of those exist, and each open
+finding is an ``awagm:review`` row of ``signoff/pending``.
+
+The figures named as at commit 9e185bd on the schematic come from ``make
+design`` and ``signoff run signoff/sigmoid_neuron.toml`` in ``.ci/run`` at
+that commit, at the five corners and over 40 mismatch samples at tt. The
+crossings at that commit were run on the schematic by ``bash
+doc/runs/crossings.sh``, and the held steps at −40 and 85 °C a second time
+by ``bash doc/runs/held_temperatures.sh`` at commit fd1d082.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +56,11 @@ those exist, and each open finding is an ``awagm:review`` row of
      - The study's runs and the derivative_error rows.
      - Closed. The options of well, reference and balance were judged on
        the dc bench at every corner (Pair and R_AB study, sections 4.2 and
-       4.3), and the chosen R_AB holds the derivative error within 7.79 %
-       at every corner. Its flatness is still over the ±2 % budget, an open
-       item of the study.
+       4.3), and the ladder's path now keeps R_AB's two devices balanced
+       (case G1). At commit 9e185bd on the schematic the chosen R_AB holds
+       the derivative error within 7.84 % at every corner, the most at
+       ff_hot. Its flatness at the lowest gain is still over the ±2 %
+       budget, an open item of the study.
    * - R3
      - Eq. 8 gives a negative R_AB at 1.8 V, because the PMOS of R_AB is off
        at the lowest gain.
@@ -65,15 +76,15 @@ those exist, and each open finding is an ``awagm:review`` row of
      - A fixed high-gain setting gives R ratios of 2.92 to 7.47 across the
        corners, and a bisection inside a bench cannot run.
      - blocker
-     - A fixed ladder of at most 16 settings is swept in one ngspice
-       process.
+     - A fixed ladder of at most 24 settings is swept in one ngspice
+       process, its path chosen for the balance of R_AB's two devices.
      - Measure tests for an unbounded A and a narrow transition, and
        gain_ratio at every corner.
-     - Closed. The ladder of 16 settings runs in one ngspice process, and
-       tests/test_measure.py holds both cases. ``awagm size`` writes the
-       ladder from the corners' thresholds, and gain_ratio holds at every
-       corner on the schematic, with 4.39 at sf the least (Benches,
-       section 5).
+     - Closed. The ladder of 24 settings runs in one ngspice process, and
+       tests/test_measure.py holds both cases. ``awagm size`` chooses the
+       ladder's path for balance and runs it until every corner's R_AB is
+       16 times its lowest (case G1). At commit 9e185bd on the schematic
+       gain_ratio holds at every corner, with 5.30 at sf the least.
    * - R5
      - With the kit's real noise the SNR is 35.5 dB at ff_hot.
      - blocker
@@ -82,9 +93,8 @@ those exist, and each open finding is an ``awagm:review`` row of
        corner.
      - Closed. tests/test_noise.py holds the prediction within 2 dB of the
        noise bench at tt (39.12 against 38.56 dB for the first cut). With
-       tails of four times the area the snr row holds at every corner on
-       the schematic, with 40.41 dB at ff_hot at the highest setting the
-       least (Pair and R_AB study, section 7).
+       tails of four times the area the snr row holds at every corner at
+       commit 9e185bd on the schematic, with 51.97 dB at ff_hot the least.
    * - R6
      - The swing follows the load resistor's corner and leaves 0.16 V of
        headroom at ss_cold.
@@ -92,10 +102,14 @@ those exist, and each open finding is an ``awagm:review`` row of
      - The stage has no load resistor, and the output branch is sized with
        the whole cell.
      - The headroom check of the sizing and derivative_error at ss_cold.
-     - Closed. ``awagm size`` measures the load at each corner, 283.7 kΩ at
-       ss_cold, and leaves the output mirror 0.51 V of margin there (Pair
-       and R_AB study, section 6). derivative_error holds at ss_cold on the
-       schematic with 7.79 %.
+     - Closed. ``awagm size`` at commit 9e185bd measures the load at each
+       corner, 247.0 kΩ at tt, 284.0 kΩ at ss_cold and 209.9 kΩ at ff_hot,
+       and the swing at ss_cold is 1.09 V. Its headroom check holds every
+       transistor but the diodes and R_AB at every corner, the output
+       mirror's legs among them, and finds the least margin at stage 1's
+       tail at ss_cold, 15.0 mV. At commit 9e185bd on the schematic
+       derivative_error holds at ss_cold, with 7.14 % at its highest step,
+       step 10.
    * - R7
      - The tables' 100 mV VDS step and 0.9 V VSB limit cannot describe R_AB.
      - serious
@@ -143,12 +157,12 @@ those exist, and each open finding is an ``awagm:review`` row of
        stage_gain_pct.
      - The rows derivative_mismatch and snr_mismatch, the attempts of
        Matching of the two stages, section 7, and the trim issue.
-     - Open. On the schematic at d = 0.985 snr_mismatch holds at 49.9 dB
-       and derivative_mismatch misses at 36.2 %, with a step at the top of
-       1.74 % (1σ) against its 0.1 % budget (Matching of the two stages,
-       section 4). Sizing alone cannot meet the step's budget inside the
-       area row (same note, section 6), so derivative_mismatch waits for
-       the trim issue.
+     - Open. At commit 9e185bd on the schematic, at d = 0.985 and the held
+       step 13, snr_mismatch holds at 49.96 dB and derivative_mismatch
+       misses at 36.4 %, with a step at the top of 1.74 % (1σ) against its
+       0.1 % budget. Sizing alone cannot meet the step's budget inside the
+       area row (Matching of the two stages, section 6), so
+       derivative_mismatch waits for the trim issue.
    * - S2
      - The bandwidth of VOUT1 − VOUT2 is taken where its low-frequency
        transfer from IIN is zero, so the row passes on a slow cell.
@@ -253,10 +267,11 @@ those exist, and each open finding is an ``awagm:review`` row of
        the offset of the centred output as stage_offset_ua.
      - snr_mismatch, and tests/test_measure.py, which recovers a known
        offset between the stages of the centred output in both senses.
-     - Closed on the schematic. At d = 0.985 snr_mismatch holds at 49.9 dB
-       at mean − 3σ over 40 samples at tt, with 1.36 mV (1σ) of offset
-       between the stages (Matching of the two stages, section 4). The row
-       stays open for the layout.
+     - Closed on the schematic. At commit 9e185bd on the schematic, at
+       d = 0.985, snr_mismatch holds at 49.96 dB at mean − 3σ over 40
+       samples at tt. The run of Matching of the two stages, section 4,
+       gave 1.36 mV (1σ) of offset between the stages. The row stays open
+       for the layout.
    * - T3
      - Measured with no shift, as the derivative error is defined, an exact
        forward difference costs 4.10 % at d = 0.208 and 8.06 % at 0.4, so a
@@ -281,21 +296,21 @@ those exist, and each open finding is an ``awagm:review`` row of
      - ``awagm size`` ends the ladder below the code at which any corner's
        R_AB junctions carry more than 1 % of IIN at ±5 µA. The benches read
        the kit's mismatch switch, and a sample sweeps only the lowest,
-       nominal and held codes, the held code being the highest found at tt,
-       which the script takes with no search. At tt the script fails unless
-       the highest code it finds is the held one.
+       nominal and held codes, the held code being the lowest whose A at tt
+       is at least 4.4 times the lowest setting's (case G2), which the
+       script takes with no search. At tt the script fails unless the
+       lowest code it finds at 4.4 times is the held one.
      - tests/test_junction.py, with last-code cases about the limit, the
        deck's fingers and one ngspice run against the kit's diode equation,
        tests/test_targets.py, which ends the ladder at a share just past
        1 %, keeps it just under and fails at ladder01, and
        tests/test_measure.py and tests/test_neuron.py for the held code and
        the mismatch switch.
-     - Closed. ``awagm size`` at commit 40888ba ran
-       ``awagm.junction.shares`` on the sized design at all five corners and
-       found at most 0.011 % of IIN in the
-       junctions, at sf on ladder16, so the ladder keeps all 16 codes. This
-       project's run could not reproduce the review's 2.0 of 5 µA at
-       ss_cold on the top code.
+     - Closed. ``awagm size`` runs ``awagm.junction.shares`` on the sized
+       design at all five corners, and on the balanced ladder of commit
+       9e185bd it cuts no step (case G5). The run at commit 40888ba could
+       not reproduce the review's 2.0 of 5 µA at ss_cold on the top code of
+       the first ladder.
    * - T5
      - Every finger of the schematic netlist had AD, AS, PD and PS of zero,
        so the schematic had no junction capacitance, though node IIN sets
@@ -395,6 +410,228 @@ those exist, and each open finding is an ``awagm:review`` row of
        issue brings.
      - Open. The benches use no ``reset`` and run each corner at its own
        temperature, and the bench over temperature comes with the trim.
+   * - G1
+     - The first ladder raised VP early, so at ss_cold R_AB's PMOS was
+       nearly off by step 6 and the NMOS alone set R_AB's slope, which
+       moved from −28 to +11 % over VOUT1's 10 to 90 % window. gain_ratio
+       was 2.63 at ss_cold and 3.15 at sf, while an ideal linear resistor at
+       the same A gave 2.55 to 4.30 % of derivative error up to a ratio of
+       17.
+     - blocker
+     - ``awagm size`` chooses the ladder's path for the balance of R_AB's
+       NMOS and PMOS conductances. At each step it tries seven directions,
+       from VN falling alone to VP rising alone, each as far as raises no
+       limiting corner's R_AB by more than the step's rise. It takes the
+       direction whose incremental R_AB is least tilted over VREF1 ±
+       2.2 n·UT at those corners, the tilt being the incremental R_AB at
+       the window's top less that at its bottom, over that at its centre,
+       from the tables' triode grid. The ladder runs until every corner's
+       R_AB is 16 times its lowest, and the dc bench confirms the path.
+     - tests/test_ladder.py, with the choice of a step in both orders of
+       two candidates, the tilt against a hand calculation of square-law
+       devices, a climb on a made-up R_AB and the least rise, and
+       gain_ratio at every corner and at the crossings.
+     - Closed. At commit 9e185bd on the schematic gain_ratio is 7.59 at
+       tt, 7.97 at ss_cold, 12.23 at ff_hot, 5.30 at sf and 9.20 at fs, at
+       the highest steps 16, 10, 23, 12 and 19, with 5.66, 7.14, 7.84, 7.73
+       and 7.21 % of derivative error there. At the crossings of that
+       commit it is 12.84 with 7.24 % at ff and −40 °C with low resistors
+       and capacitors, 12.25 with 7.92 % at ff and 85 °C with high ones,
+       7.97 with 7.20 % at ss and −40 °C with low ones, and 7.47 with
+       7.10 % at ss and 85 °C with high ones, and every row holds.
+   * - G2
+     - The held step, 13, was the highest passing at tt, where the
+       derivative error without mismatch is 7.68 %, so it left nothing for
+       mismatch. Step 12 already gave a ratio of 4.46 at 5.0 %.
+     - major
+     - The held step is the lowest whose A at tt is at least 4.4 times the
+       lowest setting's, found by dc runs of the sized cell without
+       mismatch in ``awagm size``. The dc bench at tt fails unless the held
+       step is the lowest it finds at 4.4 times.
+     - tests/test_measure.py, with a ratio of 4.39 and 4.41 at the
+       candidate step and a held step other than the one found at tt that
+       fails, tests/test_reach.py for the held steps, and
+       derivative_mismatch at the held step.
+     - Closed for the held step's choice. At commit 9e185bd the held step
+       is 13, where A at tt is 4.67 times A at the lowest setting and the
+       derivative error without mismatch is 4.45 %. derivative_mismatch
+       still misses at that step, at 36.4 % (case S1).
+   * - G3
+     - On the balanced path the nominal setting (1.70, 0.10) was the cell's
+       worst derivative point at ss_cold, 6.81 %, where (1.70, 0.05) gave
+       5.5 %.
+     - major
+     - The nominal setting is one step from the lowest to 1.30 times the
+       lowest R_AB at tt, in the direction least tilted at ss_cold.
+     - tests/test_ladder.py for the nominal setting's direction,
+       tests/test_targets.py for its rise at tt, and derivative_error at
+       the nominal setting at every corner.
+     - Closed. At commit 9e185bd the nominal setting is (1.645, 0.000),
+       and on the schematic its derivative error at ss_cold is 4.29 %.
+       The derivative_error row, which takes the nominal setting, holds at
+       every corner.
+   * - G4
+     - ff_hot's highest step was the ladder's last, so the ladder's end set
+       its range. stage_offset_ua printed 100 at ff_hot in every run,
+       because VOUT2's lowest-gain transition leaves the sweep.
+     - minor
+     - The ladder reaches past every corner's highest step, and the sizing
+       fails when a corner's range reaches its last step. The stage offset
+       is taken at the first of the lowest, nominal and held settings whose
+       fits of VOUT1 and VOUT2 stay inside the sweep at every corner.
+     - tests/test_reach.py, with a range at the last step that fails the
+       sizing in both orders and the offset setting, tests/test_measure.py,
+       in which a corner run passing at every ladder step fails and the
+       offset is taken at the sizing's setting, and stage_offset_ua at
+       ff_hot.
+     - Closed. At commit 9e185bd the sizing takes the offset at the
+       nominal setting, and on the schematic stage_offset_ua is −0.069 µA
+       at tt, −0.035 µA at ss_cold, −0.104 µA at ff_hot, −0.058 µA at sf
+       and −0.083 µA at fs, so ff_hot no longer prints 100. ff_hot's range
+       ends at step 23 of 24 (case Q4), and its bandwidth there, 1.06 MHz
+       against a limit of at least 1 MHz, is the least of the run.
+   * - G5
+     - At ss_cold on step 14 of the first ladder V_B spans 0.476 to
+       1.306 V, about 0.5 V above the PMOS well on node A at +5 µA, by
+       calculation.
+     - minor
+     - The junction stop of case T4 is kept on the balanced path.
+     - tests/test_targets.py, which ends the ladder at a junction share
+       just past 1 %, keeps it just under and fails at ladder01, and
+       tests/test_junction.py.
+     - Closed. At commit 9e185bd ``awagm size`` finds at most 0.32 % of
+       IIN in R_AB's junctions over the whole path of 24 steps at every
+       corner, at sf, against the 1 % stop, so no step was cut.
+   * - H1
+     - Eight samples trimmed by the length of stage 2's load resistor to a
+       step below 0.006 % still gave 7.15 to 8.71 % of derivative error at
+       step 13 of the first ladder. At −40 °C the same samples at step 13
+       gave 19.2 to 20.5 %, while the cell without mismatch at −40 °C of
+       the tt process stops at step 9.
+     - blocker
+     - The held step is that of case G2, and at each temperature a sample
+       is measured at that temperature's own held step, with the trim code
+       found at 27 °C held (awagm architecture, section 3.4).
+     - The locked row derivative_mismatch_temperature, tests/test_reach.py
+       for the held steps at −40, 27 and 85 °C, and the issue on the trim
+       held over temperature.
+     - Open. At commit 9e185bd ``awagm size`` holds step 9 at −40 °C of the
+       tt process, at 4.44 times the lowest setting's A and 2.72 % of
+       derivative error without mismatch, and step 16 at 85 °C, at 4.51
+       times and 3.72 %. A second run of those two corners by ``signoff
+       sim``, with a configuration that adds them, gave the same steps and
+       figures. No trim is held over temperature, so
+       derivative_mismatch_temperature is not measured.
+   * - H2
+     - Over the 40 samples a ratio trim that nulls the step at 27 °C leaves
+       0.263 % (1σ) at −40 °C and 0.159 % at 85 °C, which follow the
+       transistor part of the step, about 16 and 10 % of it, so structure
+       A with an ideal trim misses the step's budget over temperature.
+     - blocker
+     - The step's transistor part is sized before the trim to what the
+       trim allows at the held step, near 0.8 % (1σ). The room is the
+       least, over the lowest, nominal and held settings at 27, −40 and
+       85 °C, of 8 % less the derivative error without mismatch (awagm
+       architecture, section 3.4).
+     - The residue at −40 and 85 °C in Matching of the two stages,
+       derivative_mismatch_temperature, and the issue on the step's
+       transistor part.
+     - Open. Without mismatch at commit 9e185bd, the lowest and nominal
+       settings give 3.73 and 2.88 % at 27 °C, 5.90 and 4.72 % at −40 °C,
+       and 2.85 and 1.79 % at 85 °C. With the held steps of cases G2 and
+       H1 the least room is 2.10 %, at the lowest setting at −40 °C. The
+       transistor part is not yet sized to it.
+   * - H3
+     - A delvto of 1 mV moves a pfet_01v8_lvt mirror at 4 µA only 0.768
+       times as much as a 1 mV gate source, so a split by gate sources
+       overstates the PMOS loads and legs. Corrected, the split gives
+       1.89 % against the samples' 1.74 %.
+     - major
+     - The split perturbs delvto, and the area costing uses each flavour's
+       effective coefficient, with which structure A at a loads' gm/ID of 6
+       needs 1322 µm² for 0.5 %, not 2025 µm².
+     - The split against the samples' σ in Matching of the two stages, and
+       the issue on the step's transistor part.
+     - Open. The split of Matching of the two stages, section 5, still
+       puts a 1 mV source at each gate.
+   * - H4
+     - Only pfet_01v8_lvt fits as B1's pair at VREF2 = 0.8 V, which raises
+       the pair's part of the offset from 1.26 to about 2.3 mV against
+       1.5 mV for the whole offset. Holding it needs about four times the
+       pair area, about 870 µm² more. B1's outputs also hang from VDD, down
+       to 0.44 V at ss_cold, where the pin table gives 0 to S.
+     - major
+     - Structures are costed with the pair included, and A is kept at
+       areas within 25 % of B1's (awagm architecture, section 3.4).
+     - The costing table of Matching of the two stages, section 6, and the
+       issue on the step's transistor part.
+     - Open. The costing of Matching of the two stages, section 6, leaves
+       out the pairs, and the cell is not yet resized.
+   * - H5
+     - A pfet_01v8_lvt leg altered to 1.7473 µm has no model, one finger is
+       25 % of the VOUT2 leg, and a 0.2 % step of the load resistor is
+       0.16 µm of res_xhigh_po_0p69.
+     - major
+     - A ratio trim of VOUT2 in 0.2 % steps, a 6-bit tap of a string of
+       like resistors across the top segment of VOUT2's own load (case Q1,
+       awagm architecture, section 3.4).
+     - The trim's own review and a bench test with a known code, which the
+       issue on the tap trim of VOUT2 brings.
+     - Open. No trim is designed yet.
+   * - Q1
+     - A current divider whose legs end on VOUT1 and VOUT2 bridges the
+       outputs through 21 to 120 kΩ against 494 kΩ of loads, which cuts D
+       at its peak to 4 to 20 %. At ss_cold the top of the swing, 1.09 V,
+       leaves the divider no headroom.
+     - blocker
+     - The trim is a tap of a string of like resistors across the top
+       segment of VOUT2's own load, selected by transmission gates that
+       carry no DC current (awagm architecture, section 3.4).
+     - The trim bench's derivative error along the whole sweep at the held
+       step at the lowest, middle and highest codes, which the issue on the
+       tap trim of VOUT2 brings.
+     - Open. The trim is not designed.
+   * - Q2
+     - A share moved from VOUT2 to VOUT1 moves the step by twice the share,
+       so a code of 0.2 % of stage 2's current moves it by 0.4 % of S, and
+       one leg finger divided in 32 by 1.56 % of S. 32 codes of 0.2 % span
+       only ±3.2 %, 2.7σ of the untrimmed step of 1.18 % (1σ).
+     - major
+     - The tap moves VOUT2 alone, 0.2 % of S a code, with 6 bits for
+       ±6.4 %. The search ends on the nearer of the two codes around the
+       null, and the bench names a sample that ends on an end code.
+     - The trim bench's test with a known code and with a step beyond the
+       range, which the issue on the tap trim of VOUT2 brings.
+     - Open. The trim is not designed.
+   * - Q3
+     - At the middle code an extra stage 2 finger into VOUT1 gives it an
+       eighth of stage 2's current that stage 1 does not match, which adds
+       about 1.5 points of derivative error at every setting without
+       mismatch and cuts the room at the held step from 4.0 to 2.5 %.
+     - major
+     - The tap trim leaves VOUT1 untouched, and the sizing checks that the
+       middle code gives the derivative error of the untrimmed cell.
+     - The derivative error at the middle code against the untrimmed
+       cell's, in the runs of the issue on the tap trim of VOUT2.
+     - Open. The trim is not designed.
+   * - Q4
+     - The balanced path already took 15 or 16 settings, ff_hot passed at
+       the last, and (1.35, 0.40) still held there with 5.95 at 4.1 %, so
+       a ladder of at most 16 settings could not reach past ff_hot's end.
+     - minor
+     - The ladder may hold up to 24 settings. Only the five corner runs
+       sweep every setting, and the junction stop covers the whole ladder
+       (case G5).
+     - tests/test_neuron.py, which loads a ladder of 24 settings and fails
+       one of 25, tests/test_reach.py, in which a corner whose range
+       reaches the last step fails the sizing in both orders,
+       tests/test_targets.py, which holds every corner's R_AB at the
+       ladder's end at 16 times its lowest or more, and gain_ratio at every
+       corner.
+     - Closed. At commit 9e185bd on the schematic every corner's range
+       ends inside the ladder of 24 settings. The derivative error at the
+       step beyond the highest is 8.24 % at tt, 10.23 % at ss_cold, 9.49 %
+       at ff_hot, 9.64 % at sf and 11.87 % at fs.
 
 2. Stage over mismatch
 ======================

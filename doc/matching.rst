@@ -118,6 +118,36 @@ misses, at 36.2 % against 8 %, and the step at the top sets it. The step's
 step. The offset's σ lies within its budget. Its mean of −1.93 mV is the fits' own,
 since the split's nominal run gives −2.14 mV with no mismatch at all.
 
+4.1 At the held step of the balanced ladder
+--------------------------------------------
+
+The balanced ladder (Benches of the neuron, section 2) moved the held step
+to ladder step 13 of 24, the lowest at which A at tt is at least 4.4 times
+A at the lowest setting. There the ratio is 4.67 and the cell without
+mismatch prints 4.45 % of derivative error, against 7.68 % at the earlier
+held step. This is not a matching attempt, since no device changed. The
+figures over 40 samples at tt on the schematic are given in the table
+below (commit 9e185bd, ``signoff run signoff/sigmoid_neuron.toml`` in
+``.ci/run``). The offset is taken at the nominal setting, whose fits stay
+inside the sweep at every corner, and is converted with the nominal
+setting's own A.
+
+======================  ========  ========  ===================  ===========
+Figure                  Mean      1σ        Range of 40 samples  Budget
+======================  ========  ========  ===================  ===========
+offset (mV)             −1.83     1.41      −4.52 to 1.58        1.5 at 1σ
+step at the top (%)     0.16      1.74      −2.60 to 3.98        0.3 at 3σ
+derivative error (%)    14.79     7.19      4.01 to 28.48        8 at 3σ
+snr (dB)                52.22     0.75      50.88 to 53.75       40 at 3σ
+======================  ========  ========  ===================  ===========
+
+derivative_mismatch gives 36.4 % at mean + 3σ, and snr_mismatch 49.96 dB at
+mean − 3σ. The room that the lower held step won does not show in the
+row, because the step at the top moves the derivative error at every
+setting alike and its σ is unchanged. Six samples of 40 hold within 8 %.
+The nominal setting's offset without mismatch is −1.93 mV, the fits' own
+as before.
+
 5. Split by device group
 ========================
 
@@ -171,15 +201,15 @@ pfet_01v8 mirror after B1's legs so that VOUT rises from VSS. The totals of
 all gain-setting transistors of both stages are given in the table below,
 for the loads' gm/ID at which each structure fits the headroom.
 
-=========  ===========  ===========  ===========  =====================
-Structure  Loads' gm/ID Area, 0.3 %  Area, 0.5 %  Least headroom margin
-           at tt        (µm²)        (µm²)
-=========  ===========  ===========  ===========  =====================
-A          6            5625         2025         10 mV, tail
-A          8            9524         3429         12 mV, tail
-B1         8            1956         704          71 mV, leg
-B2         8            5694         2050         57 mV, sink
-=========  ===========  ===========  ===========  =====================
+=========  ============  ===========  ===========  =====================
+Structure  Loads' gm/ID  Area, 0.3 %  Area, 0.5 %  Least headroom margin
+           at tt         (µm²)        (µm²)
+=========  ============  ===========  ===========  =====================
+A          6             5625         2025         10 mV, tail
+A          8             9524         3429         12 mV, tail
+B1         8             1956         704          71 mV, leg
+B2         8             5694         2050         57 mV, sink
+=========  ============  ===========  ===========  =====================
 
 Neither structure fits at a loads' gm/ID of 5 or less. The legs of A then
 need more than the 0.44 V that the swing leaves below VDD, and those of
@@ -248,8 +278,11 @@ derivative_mismatch misses by the step at the top, whose σ is 17 times its
 budget. A ratio trim of stage 2, the third attempt, is certain. With the
 transistor part of structure A it would still leave about 0.36 % at 1σ,
 so the trim needs a smaller transistor part as well, such as the
-turned-over stage B1 of section 6. The gain_ratio row misses at ss_cold and
-sf at every d tried, from the flatness of R_AB over the transition at the
-upper ladder steps. The stage's offset row is not yet held to the 1.5 mV
-between the stages. The split's excess over the samples' σ is not
-explained.
+turned-over stage B1 of section 6. The balanced ladder brought the
+gain_ratio row within its limit at every corner on the schematic, with
+5.30 at sf the least (Benches of the neuron, section 5). The least room
+for mismatch over the lowest, nominal and held settings of the tt process
+is 2.10 % at −40 °C, where the lowest setting gives 5.90 % without
+mismatch, against 3.55 % at 27 °C and 4.28 % at 85 °C. The stage's offset
+row is not yet held to the 1.5 mV between the stages. The split's excess
+over the samples' σ is not explained.

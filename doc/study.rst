@@ -284,7 +284,49 @@ stages.
 4.4 Gain ladder
 ---------------
 
-``awagm size`` writes the ladder from the corners' thresholds. From the
+``awagm size`` chooses the ladder's path for balance of R_AB's two
+devices. The NMOS's conductance falls and the PMOS's rises as V_B rises,
+so the incremental R_AB tilts over the transition unless the two slopes
+cancel. The sizing measures the tilt as the incremental R_AB of the tables'
+triode grid at VREF1 + 2.2·n·UT less that at VREF1 − 2.2·n·UT, in percent
+of its value at VREF1. From the lowest setting each step tries seven
+directions on a 5 mV grid of VN and VP, from VN falling alone to VP rising
+alone in steps of 15°. Each direction goes as far as raises no limiting
+corner's R_AB by more than the step's rise, and the step takes the
+direction whose worst tilt over the limiting corners is least. The
+limiting corners are those whose R_AB is below twice the gain_ratio limit
+times their lowest value, or the corner of least R_AB once none is. The
+ladder ends when every corner's R_AB is four times the limit above its
+lowest, and the rise is the least, to 0.008, that gets there within 24
+settings. The nominal setting is one step from the lowest to 1.30 times
+the lowest R_AB at tt, in the direction least tilted at ss_cold.
+
+At commit 9e185bd (``make design``) the rise is 1.242. VN falls alone to
+1.500 V in five steps, VN and VP then move together to VN = 1.380 V and
+VP = 0.210 V, VP rises alone to 0.415 V, and the last five steps take both
+to VN = 1.300 V and VP = 0.545 V. The nominal setting is VN = 1.645 V with
+VP = 0, where VN falling alone is least tilted at ss_cold. The table below
+gives each corner's highest step on the dc bench of the same commit, the
+ratio of R_AB there from the tables and the bench's gain ratio.
+
+========  ============  ===================  ===============
+Corner    Highest step  R_AB ratio, tables   Gain ratio,
+                                             bench
+========  ============  ===================  ===============
+tt        16            8.33                 7.59
+ss_cold   10            8.78                 7.97
+ff_hot    23            14.54                12.23
+sf        12            5.72                 5.30
+fs        19            9.97                 9.20
+========  ============  ===================  ===============
+
+The tables' ratio runs 8 to 19 % above the bench's gain ratio on this
+path. Every corner's range ends inside the ladder, ff_hot's one step
+before its end. The sizing runs the dc bench itself at every corner and
+fails when a corner's range reaches the last step.
+
+Before commit 9e185bd the sizing wrote the ladder from the corners'
+thresholds. From the
 lowest setting it moves VN down and VP up in proportion to the least NMOS
 and the least PMOS overdrive among the corners that have not yet reached
 their target, so that the threshold spread of the corners sets the path.

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from awagm import design, ladder
+from awagm import ladder
 from awagm import neuron as equations
 
 CORNERS = ("tt", "ss_cold")
@@ -182,4 +182,3 @@ def test_grid_and_directions():
     angles = [angle for angle, _, _ in ladder.directions()]
     assert angles[0] == 0.0 and angles[-1] == 90.0 and len(angles) == ladder.ANGLES
     assert all(move_n <= 0 <= move_p for _, move_n, move_p in ladder.directions())
-    assert design.SUPPLY == 1.8

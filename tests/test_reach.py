@@ -112,7 +112,9 @@ def test_runs_add_the_tt_process_at_both_temperatures():
     assert set(found) == {"tt", "ss_cold", "tt_held_cold", "tt_held_hot"}
     assert (found["tt_held_cold"]["temp"], found["tt_held_hot"]["temp"]) == (-40.0, 85.0)
     assert found["tt_held_cold"]["process"] == "tt" and found["ss_cold"]["cap"] == "high"
-    assert CORNERS["tt"]["temp"] == 27.0
+
+    # the limits file's corners are left as they were
+    assert CORNERS["tt"]["temp"] == 27.0 and "cap" not in CORNERS["ss_cold"]
 
 
 def test_runs_without_tt_fail():
@@ -162,16 +164,21 @@ def test_run_without_or_with_garbled_output_fails(first_cut, monkeypatch, text, 
 # ----------------------------------------------------------------------------
 
 
-def test_settle_holds_each_temperatures_lowest_step_at_the_ratio(cases, monkeypatch):
+def first_cut(cases, ratio):
+    """The first cut's design with a held ratio, and A rising by 0.5 a step from 1, the last step failing."""
     path, data = design.read(cases / "neuron_first_cut.toml")
     resolved = copy.deepcopy(data)
-    resolved["gain"]["held_ratio"] = 4.4
+    resolved["gain"]["held_ratio"] = ratio
     length = len(resolved["gain"]["ladder"])
-
-    # A rises by 0.5 a step from 1 at tt, so ladder07 gives 4.5 against 4.4;
-    # the other temperatures scale it so that ladder05 and ladder09 do.
     gains = [1.0, 1.3] + [1.0 + 0.5 * step for step in range(1, length + 1)]
-    errors = [3.0, 3.0] + [3.0] * (length - 1) + [9.0]
+    errors = [3.0] * (length + 1) + [9.0]
+    return path, resolved, length, gains, errors
+
+
+def test_settle_holds_each_temperatures_lowest_step_at_the_ratio(cases, monkeypatch):
+    # ladder07 gives 4.5 against 4.4 at tt, and the other temperatures scale
+    # A so that ladder05 and ladder09 do.
+    path, resolved, length, gains, errors = first_cut(cases, 4.4)
     scales = {"tt_held_cold": 4.5 / 3.5, "tt_held_hot": 4.5 / 5.5}
     held = {"held": 7, "held_cold": 5, "held_hot": 9}
 
@@ -192,12 +199,7 @@ def test_settle_holds_each_temperatures_lowest_step_at_the_ratio(cases, monkeypa
 
 
 def test_settle_without_a_step_at_the_ratio_fails(cases, monkeypatch):
-    path, data = design.read(cases / "neuron_first_cut.toml")
-    resolved = copy.deepcopy(data)
-    resolved["gain"]["held_ratio"] = 40.0
-    length = len(resolved["gain"]["ladder"])
-    gains = [1.0, 1.3] + [1.0 + 0.5 * step for step in range(1, length + 1)]
-    errors = [3.0] * (length + 1) + [9.0]
+    path, resolved, _, gains, errors = first_cut(cases, 40.0)
     monkeypatch.setattr(reach, "run_all", lambda neuron, corners, limits, kit, source:
                         {name: settings(gains, errors) for name in reach.runs(corners, limits)})
     with pytest.raises(reach.ReachError, match="no ladder step at tt gives A 40 times"):
