@@ -391,3 +391,13 @@ the tables, the sizing, the netlists and the layouts. On eight cores
 both benches in 49 s at commit d76a870, where ``signoff run
 signoff/sigmoid_neuron.toml --only spec`` took 278 s with the dc sweeps of
 commit 40888ba.
+
+The balanced ladder has 24 settings, so that a corner run sweeps 26, and
+the sizing runs the dc bench itself at the five corners and at −40 and
+85 °C of the tt process (section 2). At commit 9e185bd, ``.ci/run`` on a
+fresh clone, pinned to two cores with ``taskset -c 0,1`` while other runs
+used the other six cores, took 2147 s in all. The tables took 677 s, the
+unit tests 225 s, the spec check 466 s, the faults check 600 s and DRC,
+LVS and extraction 10 s. Each fault's ``make design``, sizing runs
+included, took about four minutes of the faults check. That run ended in
+SIGNOFF FAIL on two rows of ``signoff/pending`` that commit 491b430 mends.
