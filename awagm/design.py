@@ -287,15 +287,15 @@ def load_gain(path, data=None):
     return tuple(settings)
 
 
-def held_step(path, data=None, key="held"):
-    """Ladder step at which the mismatch samples are measured, at 27 C by default."""
+def held_step(path, data=None):
+    """Ladder step at which the mismatch samples are measured at 27 C."""
     path, data = read(path, data)
     where = f"{path} [gain]"
     settings = load_gain(path, data)
     table = data["gain"]
-    if key not in table:
-        raise DesignError(f"{where}: missing key {key!r}")
-    return _number(table, key, where, int, 0, len(settings) - 2)
+    if "held" not in table:
+        raise DesignError(f"{where}: missing key 'held'")
+    return _number(table, "held", where, int, 0, len(settings) - 2)
 
 
 def held_ratio(path, data=None):

@@ -9,13 +9,13 @@ from awagm import design
 from awagm import neuron as equations
 from awagm.tables import TABLES
 
-GATE_STEP     = 0.005      # V, grid of VN and VP
-ANGLES        = 7          # directions from VN alone (0 deg) to VP alone (90 deg)
-BISECTIONS    = 12         # of a step's travel
-TRAVEL        = 0.5        # V, longest move of one step
-RISE_RANGE    = (1.0, 2.0) # of R_AB a step, the rises searched
-RISE_HALVINGS = 7          # of RISE_RANGE, 0.008 of rise
-NOMINAL_CORNER = "ss_cold" # corner whose balance picks the nominal setting
+GATE_STEP      = 0.005        # V, grid of VN and VP
+ANGLES         = 7            # directions from VN alone (0 deg) to VP alone (90 deg)
+BISECTIONS     = 12           # of a step's travel
+TRAVEL         = 0.5          # V, longest move of one step
+RISE_RANGE     = (1.0, 2.0)   # of R_AB a step, the rises searched
+RISE_HALVINGS  = 7            # of RISE_RANGE, 0.008 of rise
+NOMINAL_CORNER = "ss_cold"    # corner whose balance picks the nominal setting
 
 
 class LadderError(Exception):

@@ -191,11 +191,11 @@ def settle(resolved, path, kit, corners, limits, source):
         gain[key] = step
         entry = results[name][measure.ladder_name(step)]
         report["held"][key] = {
-            "run":                  name,
-            "temperature":          temperature,
-            "step":                 step,
-            "ratio":                entry.fit.gain / results[name]["lowest"].fit.gain,
-            "derivative_error_pct": entry.derivative_pct,
+            "run":                          name,
+            "temperature":                  temperature,
+            "step":                         step,
+            "ratio":                        entry.fit.gain / results[name]["lowest"].fit.gain,
+            "derivative_error_pct":         entry.derivative_pct,
             "derivative_error_pct_lowest":  results[name]["lowest"].derivative_pct,
             "derivative_error_pct_nominal": results[name]["nominal"].derivative_pct,
         }
