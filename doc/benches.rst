@@ -262,7 +262,10 @@ lowest setting and the derivative error without mismatch is 4.45 %. At
 at 4.51 times and 3.72 %. The sizing's runs gave these, and a run of the
 dc bench through ``signoff sim`` with both temperatures added as corners
 gave the same steps and figures (commit fd1d082, ``bash
-doc/runs/held_temperatures.sh``).
+doc/runs/held_temperatures.sh``). A at a fixed setting rises as the
+temperature falls, so VN and VP are set at the temperature at which the
+cell runs. A setting inside the range at 27 °C can lie beyond the range at
+−40 °C, where it fails the derivative row.
 
 Over 40 mismatch samples at tt, each measured at the lowest, nominal and
 held settings, the midpoint shift has a mean of −0.023 µA and a σ of
